@@ -1,0 +1,158 @@
+* sram_abb whole macro: three wakes, checkerboard write and read at 100 MHz, retention
+
+.include ../cells/bitcell.spice
+.include ../cells/precharge.spice
+.include ../cells/wdrv.spice
+.include ../cells/sa.spice
+.include ../cells/rowdec.spice
+.include ../cells/ctrl.spice
+.include ../cells/pwell.spice
+.include ../cells/array.spice
+.include ../cells/replica.spice
+.include ../cells/mirror.spice
+.include ../cells/intcap.spice
+.include ../cells/cmp.spice
+.include ../cells/lmon_core.spice
+.include ../cells/bb_ladder.spice
+.include ../cells/bb_ota.spice
+.include ../cells/bbdrv.spice
+.include ../cells/sram_abb.spice
+.include vgrep.inc
+.include top_stim.inc
+
+* KLU and device bypass took the run at tt from 25 to 19 minutes with the same figures
+.options klu bypass=1 vntol=1e-5
+
+.param vbbref_v=0.5 iref_a=100n
+.csparam vdd_v={vdd}
+.csparam vneg_v={vneg}
+.csparam vbbref_v={vbbref_v}
+
+* supplies
+Vvdd vdd_src 0 {vdd}
+Rvdd vdd_src vdd 0.5
+Vvdda vdda_src 0 {vdd}
+Rvdda vdda_src vdda 0.5
+Vvneg vneg_src 0 {vneg}
+Rvneg vneg_src vneg 5
+
+* references
+Vvbbref vbbref_src 0 {vbbref_v}
+Rvbbref vbbref_src vbbref 10k
+Iiref iref 0 {iref_a}
+Riref iref 0 1G
+Vssrep vssrep_src 0 0
+Rssrep vssrep vssrep_src 10k
+
+* Replica gate: a typical die until the second wake, then a slow die, then a leaky one, each
+* following temperature as vgrep.inc fits it.
+Bvgrep vgrep_src 0 V = (1 - v(sel_slow) - v(sel_leaky))
++ * (vg_typ_a0 + vg_typ_a1 * temper + vg_typ_a2 * temper * temper)
++ + v(sel_slow) * (vg_slow_a0 + vg_slow_a1 * temper + vg_slow_a2 * temper * temper)
++ + v(sel_leaky) * (vg_leaky_a0 + vg_leaky_a1 * temper + vg_leaky_a2 * temper * temper)
+Rvgrep vgrep_src vgrep 10k
+
+* Calibration clock, 10 MHz, free running, 100 ps from 10 to 90 %. A smooth source carries no
+* breakpoints, which cut the time steps in idle stretches by about 40 % in a 3 us trial.
+.param f_cal=10e6 t_edge_cal=100p
+.param k_cal={2.2 / (2 * 3.14159265 * f_cal * t_edge_cal)}
+Bclk_cal clk_cal_src 0 V = {vdd} * 0.5 * (1 + tanh({k_cal} * sin({2 * 3.14159265 * f_cal} * (time - 25n))))
+Rclk_cal clk_cal_src clk_cal 50
+
+Xdut vdd vdda 0 vneg vbbref iref vgrep vssrep clk_cal rst_n wake ready bin0 bin1
++ clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sram_abb
+
+* system inputs on the outputs
+Xload_ready ready 0 0 vdd vdd load_ready sky130_fd_sc_hd__buf_1
+Xload_bin0 bin0 0 0 vdd vdd load_bin0 sky130_fd_sc_hd__buf_1
+Xload_bin1 bin1 0 0 vdd vdd load_bin1 sky130_fd_sc_hd__buf_1
+Xload_q0 q0 0 0 vdd vdd load_q0 sky130_fd_sc_hd__buf_1
+Xload_q1 q1 0 0 vdd vdd load_q1 sky130_fd_sc_hd__buf_1
+Xload_q2 q2 0 0 vdd vdd load_q2 sky130_fd_sc_hd__buf_1
+Xload_q3 q3 0 0 vdd vdd load_q3 sky130_fd_sc_hd__buf_1
+Xload_q4 q4 0 0 vdd vdd load_q4 sky130_fd_sc_hd__buf_1
+Xload_q5 q5 0 0 vdd vdd load_q5 sky130_fd_sc_hd__buf_1
+Xload_q6 q6 0 0 vdd vdd load_q6 sky130_fd_sc_hd__buf_1
+Xload_q7 q7 0 0 vdd vdd load_q7 sky130_fd_sc_hd__buf_1
+Xload_q8 q8 0 0 vdd vdd load_q8 sky130_fd_sc_hd__buf_1
+Xload_q9 q9 0 0 vdd vdd load_q9 sky130_fd_sc_hd__buf_1
+Xload_q10 q10 0 0 vdd vdd load_q10 sky130_fd_sc_hd__buf_1
+Xload_q11 q11 0 0 vdd vdd load_q11 sky130_fd_sc_hd__buf_1
+Xload_q12 q12 0 0 vdd vdd load_q12 sky130_fd_sc_hd__buf_1
+Xload_q13 q13 0 0 vdd vdd load_q13 sky130_fd_sc_hd__buf_1
+Xload_q14 q14 0 0 vdd vdd load_q14 sky130_fd_sc_hd__buf_1
+Xload_q15 q15 0 0 vdd vdd load_q15 sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+save v(wake) v(ready) v(clk) v(bin0) v(bin1) v(xdut.vpw) v(xdut.int_rst) v(xdut.cmp_en)
++ i(vvdd) i(vvdda) i(vssrep)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+tran 10n $&t_stop
+rusage all
+
+* Every measure starts from a sentinel (-1 for a time, 1e30 otherwise), because a failed
+* measure leaves the vector as it was; meas/top.tcl refuses a sentinel.
+let vhalf = vdd_v / 2
+echo "bench: $&vdd_v $&vneg_v $&vbbref_v"
+
+* wakes
+let k = 1
+while k le n_wakes
+  let tw = -1
+  let trdy = -1
+  let tws = -1
+  let twe = -1
+  let rlow = 1e30
+  let irep = 1e30
+  let vb0 = 1e30
+  let vb1 = 1e30
+  let vpwr = 1e30
+  meas tran tw when v(wake)=$&vhalf rise=$&k
+  let tcheck = tw + 20n
+  meas tran rlow find v(ready) at=$&tcheck
+  meas tran trdy when v(ready)=$&vhalf rise=1 td=$&tw
+  meas tran tws when v(xdut.int_rst)=$&vhalf fall=1 td=$&tw
+  meas tran twe when v(xdut.cmp_en)=$&vhalf rise=1 td=$&tw
+  meas tran irep avg i(vssrep) from=$&tws to=$&twe
+  let tbin = trdy + 20n
+  meas tran vb0 find v(bin0) at=$&tbin
+  meas tran vb1 find v(bin1) at=$&tbin
+  meas tran vpwr find v(xdut.vpw) at=$&trdy
+  if k eq 1
+    let tw_first = tw
+    let trdy_first = trdy
+  end
+  echo "wake: $&k $&tw $&trdy $&rlow $&tws $&twe $&irep $&vb0 $&vb1 $&vpwr"
+  let k = k + 1
+end
+
+* q just before the clk edge after each access
+let n = 1
+while n le n_edges
+  let te = -1
+  let qs = vector(16) * 0 + 1e30
+  meas tran te when v(clk)=$&vhalf rise=$&n
+  let ts = te + sample_delay
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let qv = 1e30
+    meas tran qv find v(q$bit) at=$&ts
+    let qs[$bit] = qv
+  end
+  echo "qsample: $&n $&te $&qs"
+  let n = n + 1
+end
+
+* supply currents: vdd and vdda from the first wake to its ready; vdd alone in retention
+let ical = 1e30
+let iret = 1e30
+meas tran ivdd_cal avg i(vvdd) from=$&tw_first to=$&trdy_first
+meas tran ivdda_cal avg i(vvdda) from=$&tw_first to=$&trdy_first
+meas tran ivdd_ret avg i(vvdd) from=$&t_ret_start to=$&t_ret_end
+let ical = -(ivdd_cal + ivdda_cal)
+let iret = -ivdd_ret
+echo "current: $&ical $&iret"
+.endc
+
+.end

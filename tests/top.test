@@ -1,0 +1,185 @@
+# Tests of the whole-macro bench figures (meas/top.tcl)
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas top.tcl]
+
+# A log as the deck prints it. Options change one wake or one read:
+#   -ready {k us}      wake k reaches ready after us microseconds
+#   -irep {k na}       replica current of wake k
+#   -bin {k bin}       bin pins of wake k (0..3)
+#   -vpw {k volts}     p-well at ready of wake k
+#   -stale k           ready still high 20 ns after wake k
+#   -bad {k word value volts}  read of word after wake k gives value, or an in-between level
+proc make_log {args} {
+    set options [dict merge {-ready {} -irep {} -bin {} -vpw {} -stale {} -bad {}} $args]
+    set vdd 1.8
+    set lines [list "bench: $vdd -0.5 0.5"]
+    lassign [top::timeline] wakes
+    set default_na {100.0 10.0 1000.0}
+    set default_bin {0 1 2}
+    set level {0.0 0.25 -0.25}
+    set k 0
+    foreach wake $wakes {
+        incr k
+        set t_wake [expr {[dict get $wake wake_ns] * 1e-9}]
+        set ready_us 7.55
+        set i_na [lindex $default_na $k-1]
+        set bin [lindex $default_bin $k-1]
+        set vpw [lindex $level $k-1]
+        foreach {key var} {-ready ready_us -irep i_na -bin bin -vpw vpw} {
+            foreach {which value} [dict get $options $key] {
+                if {$which == $k} { set $var $value }
+            }
+        }
+        set after [expr {$k in [dict get $options -stale] ? $vdd : 0.0}]
+        set t_ready [expr {$t_wake + $ready_us * 1e-6}]
+        set b0 [expr {$bin & 1 ? $vdd : 0.0}]
+        set b1 [expr {$bin & 2 ? $vdd : 0.0}]
+        lappend lines [format "wake: %d %.9e %.9e %g %.9e %.9e %.6e %g %g %g" $k $t_wake $t_ready \
+            $after [expr {$t_wake + 1.9e-6}] [expr {$t_wake + 5.9e-6}] [expr {$i_na * 1e-9}] $b0 $b1 $vpw]
+    }
+    set n 0
+    set k 0
+    foreach wake $wakes {
+        incr k
+        set edge [dict get $wake first_edge_ns]
+        foreach access [dict get $wake accesses] {
+            incr n
+            lassign $access op word data
+            set volts {}
+            set value [expr {$op eq "read" ? $data : 0}]
+            set middle 0
+            foreach {which bad_word bad_value} [dict get $options -bad] {
+                if {$which == $k && $op eq "read" && $bad_word == $word} {
+                    if {$bad_value eq "mid"} { set middle 1 } else { set value $bad_value }
+                }
+            }
+            for {set bit 0} {$bit < 16} {incr bit} {
+                lappend volts [expr {$middle && $bit == 3 ? 0.9 : (($value >> $bit) & 1 ? $vdd : 0.0)}]
+            }
+            lappend lines "\"qsample: $n [format %.9e [expr {$edge * 1e-9}]] $volts\""
+            set edge [expr {$edge + 10.0}]
+        }
+    }
+    lappend lines "current: 1.9e-05 1.2e-05"
+    join $lines \n
+}
+
+proc figure {text name} {
+    dict get [top::figures [top::parse_log $text]] $name
+}
+
+test top-1 {a clean run passes every figure} -body {
+    set figures [top::figures [top::parse_log [make_log]]]
+    list [dict get $figures main_ok] [dict get $figures bin_ok] [dict get $figures words_ok] \
+        [dict get $figures t_ready_us] [dict get $figures bin_1] [dict get $figures bin_2] [dict get $figures bin_3]
+} -result {1 1 32 7.5500 0 1 2}
+
+test top-2 {supply currents in microamps} -body {
+    set figures [top::figures [top::parse_log [make_log]]]
+    list [dict get $figures i_cal_ua] [dict get $figures i_ret_ua]
+} -result {19.000 12.000}
+
+test top-3 {the longest wake to ready is reported, whichever wake it is} -body {
+    list [figure [make_log -ready {1 9.1 3 8.2}] t_ready_us] [figure [make_log -ready {1 8.2 3 9.1}] t_ready_us]
+} -result {9.1000 9.1000}
+
+test top-4 {a word lost after the third wake counts against the second sixteen} -body {
+    figure [make_log -bad {3 5 0x0000}] words_ok
+} -result 31
+
+test top-5 {all words lost in the step from forward to reverse bias} -body {
+    set bad {}
+    for {set word 0} {$word < 16} {incr word} { lappend bad 3 $word [top::inverse $word] }
+    set figures [top::figures [top::parse_log [make_log -bad $bad]]]
+    list [dict get $figures words_ok] [dict get $figures main_ok]
+} -result {16 0}
+
+test top-6 {a word lost after the first wake} -body {
+    figure [make_log -bad {1 0 0x5554}] words_ok
+} -result 31
+
+test top-7 {a bit between the thresholds is a wrong word} -body {
+    figure [make_log -bad {2 7 mid}] words_ok
+} -result 31
+
+test top-8 {a slow die given the nominal bin fails, with the other wakes right} -body {
+    set figures [top::figures [top::parse_log [make_log -bin {2 0} -vpw {2 0.0}]]]
+    list [dict get $figures bin_ok_1] [dict get $figures bin_ok_2] [dict get $figures bin_ok] [dict get $figures main_ok]
+} -result {1 0 0 0}
+
+test top-9 {swapped bin pins: a leaky die read as slow} -body {
+    figure [make_log -bin {3 1} -vpw {3 0.25}] bin_ok
+} -result 0
+
+test top-10 {within 30 % of a threshold either neighbour is accepted} -body {
+    list [figure [make_log -irep {1 25.0} -bin {1 0}] bin_ok] \
+         [figure [make_log -irep {1 25.0} -bin {1 1} -vpw {1 0.25}] bin_ok] \
+         [figure [make_log -irep {1 22.0} -bin {1 0}] bin_ok] \
+         [figure [make_log -irep {1 380.0} -bin {1 2} -vpw {1 -0.25}] bin_ok] \
+         [figure [make_log -irep {1 400.0} -bin {1 0}] bin_ok]
+} -result {1 1 0 1 0}
+
+test top-11 {the invalid pair is never right} -body {
+    figure [make_log -bin {1 3}] bin_ok
+} -result 0
+
+test top-12 {a p-well 30 mV off its level fails main_ok alone} -body {
+    set figures [top::figures [top::parse_log [make_log -vpw {2 0.22}]]]
+    list [dict get $figures bin_ok] [dict get $figures vpw_err_mv_2] [dict get $figures main_ok]
+} -result {1 30.00 0}
+
+test top-13 {ready still high just after a wake fails main_ok} -body {
+    set figures [top::figures [top::parse_log [make_log -stale 2]]]
+    list [dict get $figures bin_ok] [dict get $figures main_ok]
+} -result {0 0}
+
+test top-14 {a missing current line fails} -body {
+    top::parse_log [join [lrange [split [make_log] \n] 0 end-1] \n]
+} -returnCodes error -match glob -result {no current line*}
+
+test top-15 {a garbled wake line fails} -body {
+    top::parse_log [string map {"wake: 2 " "wake: 2 x"} [make_log]]
+} -returnCodes error -match glob -result {*}
+
+test top-16 {a failed measure left at its sentinel fails} -body {
+    top::figures [top::parse_log [string map {"current: 1.9e-05" "current: 1e30"} [make_log]]]
+} -returnCodes error -result {a failed current measure}
+
+test top-17 {a clk edge that was never sampled fails} -body {
+    set lines [split [make_log] \n]
+    set index [lsearch -glob $lines {"qsample: 20 *}]
+    top::figures [top::parse_log [join [lreplace $lines $index $index] \n]]
+} -returnCodes error -match glob -result {*clk edges sampled*}
+
+test top-18 {the code levels follow the ladder} -body {
+    list [top::code_level 0 -0.5 0.5] [top::code_level 1 -0.5 0.5] [top::code_level 2 -0.5 0.5] [top::code_level 3 -0.5 0.5]
+} -result {0.0 0.25 -0.25 0.0}
+
+test top-19 {post script prints the figures of a log file} -body {
+    set path [file join [temporaryDirectory] top_run.log]
+    set channel [open $path w]
+    puts $channel [make_log]
+    close $channel
+    set output [exec tclsh [file join $root meas top_post.tcl] $path]
+    file delete $path
+    regexp -line {^main_ok = 1$} $output
+} -result 1
+
+test top-20 {post script fails on an empty log} -body {
+    set path [file join [temporaryDirectory] empty_run.log]
+    close [open $path w]
+    set code [catch {exec tclsh [file join $root meas top_post.tcl] $path} output]
+    file delete $path
+    list $code [string match "*no bench line*" $output]
+} -result {1 1}
+
+test top-21 {node listings of the operating point are not figures} -body {
+    set text "wake                                         0\nqsample 3\n[make_log]"
+    dict get [top::figures [top::parse_log $text]] main_ok
+} -result 1
+
+cleanupTests

@@ -1,0 +1,63 @@
+# Design failures
+
+Each entry names a failure met while the macro was built, its cause and its fix, with the bench and corner of the figures.
+
+## Sequencer never started in the whole macro
+In the first whole-macro run at tt the sequencer stayed in its reset state: int_rst never fell, ready never rose and every read returned the precharge level. The input bridges into Icarus had two thresholds (30 and 70 % of vdd), so an analog sample on a kit buffer's edge reached Verilog as x, and a 0-x-1 transition on wake counts as two rising edges. The wake request toggled twice and cancelled itself, and clk_cal was counted twice per cycle. The bridges now have a single threshold at half of vdd, and the sequencer-only deck reaches ready 7.55 us after wake (top deck's sequencer part alone, tt).
+
+## Kit delay cell aborts at the slow corner
+The first sae delay chain used sky130_fd_sc_hd__dlygate4sd3_1. At ss, -40 C its pfet_01v8_hvt devices of w=0.42 l=0.5 fail the BSIM4 parameter check (Dsub and Pclm negative), so every ss run aborted before the transient (delay cell check deck, ss). The chain now uses three clkdlybuf4s50_1, which measure 0.63 ns rise each at ss, -40 C, 1.62 V and 0.37 ns at tt.
+
+## Read SNM picked the wrong lobe at sf
+The first snm deck took the lobes between the first, second and third zero crossings of the rotated-curve difference. At sf, -40 C the two read VTCs run at a slope near -1 through the metastable region, the difference wiggles through zero five times there, and the deck printed 1.3 mV (snm, sf, ZBB). The lobes are now taken between the outer crossings (the stable points) as the largest positive and negative difference, which gives 333 mV for the same case and 311 mV at sf, 85 C, 1.62 V.
+
+## Metastable bitcells at the operating point
+The first array_rw run solved its operating point with the cells of rows 0 and 1 at q = qb = 0.70 V, which drew enough crowbar and impact-ionisation current to lift the p-well to 0.46 V behind its 10 kOhm source, and the transient stopped at 0.11 ns (array_rw, tt). Every bitcell q node and every q output now starts from .ic, and the operating point puts the p-well at -45 uV.
+
+## Sparse solver singular at the p-well diodes
+With cells/pwell.spice and both device types in one deck the operating point failed with a singular matrix at the internal node of the kit's pw2dn diode (p-well test deck, tt). The KLU solver finds the operating point (p-well at 0.26 uV in the test deck), so array_rw sets it.
+
+## Timestep collapse at the p-well diodes
+With KLU the array_rw transient still stopped between 0.02 and 70 ns with "timestep too small" at the pw2dn diode instances (array_rw short runs, tt), while the same deck without the four diodes ran. Device bypass with abstol 1e-10 and vntol 1e-5 lets the run through, and the first full run at tt finished in 6.1 minutes.
+
+## Run time set by the print step
+The first array_rw transient used a 20 ps print step, which also capped the internal timestep at 20 ps, and the run had not finished after 11 minutes of CPU at tt. A 0.5 ns print step leaves the step to the truncation-error control and the 100 ps source edges.
+
+## Failed-measure sentinel caught valid outputs
+The first complete array_rw run reported 16 failed measurements because a q output sampled a few microvolts below ground was taken for the -1 sentinel (array_rw, tt). The sentinel is now -10 and is tested against -5.
+
+## Deep n-well diode corrupts the replica current at vssrep
+
+The replica first carried the kit's p-well to deep n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn, 320 um2) from vssrep to vdd. In transient it passed a spurious 4 to 12 nA into vssrep although its operating-point leakage is 1.8 pA, so thr read 32.4 nA at vssrep while the 64 devices drew 43.9 nA (thr, tt, one step at dvg = -50 mV), and in gen/vgrep.tcl's DC sweep it moved the 100 nA gate voltage by 15 mV. The diode was removed from cells/replica.spice with a comment, after which vssrep and the device currents agree (43.8 nA) and the typical die draws 100.0 nA at dvg = 0.
+
+## Comparator kickback of 0.25 V from a switched tail
+
+With a strong tail switch turned on by cmp_en, the input pair's gate-source coupling lifted every integrating node by about 0.25 V at the start of evaluation, and the C and 3C nodes moved by 0.242 and 0.251 V, a 9 mV differential error (thr, tt, debug run at 32 nA). The tail is now a current-limited PMOS (w=0.42 l=2) turned on by cmp_clr or cmp_en, so the pair reaches its operating point in the clear cycle and the step lands alike on all nodes a cycle before the decision. The differential disturbance at the decision is now 0.1 to 2.4 mV (cmp, tt and ss) and both thresholds trip within 1 % at tt.
+
+## Slow latch with standard-Vt cross-coupled PMOS
+
+With the tail current limited to a few uA, the pfet_01v8 (l=1) cross-coupled pair needed about 0.9 V on xp and xm before the outputs moved, and the lo comparator left its latch at 0.93 to 0.98 V after the 100 ns compare cycle at 4 nA (thr, tt, dvg = -150 mV). The pair is now pfet_01v8_lvt w=2 l=0.5, and the decision takes 6.6 to 9.6 ns at tt and 12.5 to 15.9 ns at ss, 1.62 V, -40 C (cmp).
+
+## Comparator offset above 2.5 mV
+
+The first StrongARM (lvt input pair w=16 l=3, lvt cross-coupled PMOS w=2 l=0.5) showed an offset sigma of 2.85 mV at 0.167 V common mode over 30 mismatch samples (offset bisection deck on the cmp bench netlist, tt). The cross-coupled PMOS went to w=4 l=1 (2.49 mV) and the input pair to w=24 l=3 (2.07 mV at 0.167 V, 1.74 mV at 0.5 V). With the stronger tail of the next note it is 2.29 mV at 0.167 V and 1.74 mV at 0.5 V.
+
+## Slow decision at fs and low common mode
+
+With the tail at w=0.42 l=2 the comparator took 44.4 ns to decide at 0.1 V common mode at fs, 1.62 V, 85 C (cmp, fs), because the few uA of tail current charged the tail, xp, xm and output nodes slowly up to the inverter threshold. The tail is now w=0.42 l=1, and the slowest case over tt, ss, ff, sf and fs is 22.0 ns (fs, 0.1 V).
+
+## Mirror matching above 8 % at 3 sigma
+
+With three units of w=2 l=8 per mirror device, the rep/ref gain ratio at the lo threshold had a sigma of 3.4 % (10.2 % at 3 sigma) over 100 mismatch samples (DC mirror deck, tt), because the units ran near weak inversion at 11 nA each. Narrower and longer units of the same or larger area move them towards strong inversion. At w=1 l=16 the sigma was 2.8 % (8.4 % at 3 sigma), still above the budget, and the units are now w=1 l=20 with 2.4 % (7.2 % at 3 sigma) at the lo threshold and 1.8 % at the hi threshold.
+
+## Kit p-well diode gives a false DC solution
+
+The first ota_dc run at tt put the p-well at -1.19 V for a 0 V input, with 196 uA drawn from vneg and tens of uA flowing into diode nodes that carried only pA. ngspice divides the series resistance of the kit's level-3 diode (sky130_fd_pr__model__parasitic__diode_pw2dn) by its area, so at 150 um2 it falls to about 6e-12 Ohm, and the Newton solution loses KCL at the diode's internal node. pwell now gives each diode a token area (1e-7) and carries the floor junction as extra perimeter of equal zero-bias capacitance, and the same run gives 60 uV at 0 V input (ota_dc, tt).
+
+## Follower operating point falls back to gmin stepping
+
+ota_dc at tt took 9.5 minutes for a 61-point sweep and the first bbd_ac runs spent about 25 s in each operating point, because Newton did not converge from zero for the two-stage follower and every gmin step paid for the 256 bitcell nodesets (0.1 to 0.3 s an iteration). Hints on five follower nodes (vpw, out, tail, both first-stage drains) bring an operating point from 176 iterations to 24, so ota_dc at tt runs in 38 s with 13 points and bbd_ac at tt in 73 s.
+
+## Trapezoidal ringing fakes a late settling excursion
+
+In the corner sweep, bbd_ac at tt, -40 C, 1.62 V printed t_settle_us = 2.84 while every other point gave 0.6 to 1.0 us. The far well section (r3) swung by about 3 mV from point to point from 2.7 us onward, the trapezoidal rule ringing on the 0.3 ns well sections at the 10 ns step, and the 5 mV test caught it. The deck now runs with Gear integration and the same point gives 0.80 us with a flat tail at -250.67 mV.
