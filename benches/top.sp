@@ -20,7 +20,7 @@
 .include vgrep.inc
 .include top_stim.inc
 
-* KLU and device bypass took the run at tt from 25 to 19 minutes with the same figures
+* KLU, and device bypass with a 10 uV node tolerance, which took the run at tt from 25 to 19 minutes
 .options klu bypass=1 vntol=1e-5
 
 .param vbbref_v=0.5 iref_a=100n

@@ -32,8 +32,10 @@ were made with ``signoff sim signoff/sram_abb.toml BENCH`` at the corner given; 
      - high
      - PMOS pair with its n-well on its common source, in weak inversion; fallback to an lvt
        pair under a thick-oxide cascode if the tail keeps less than 0.1 V.
-     - ota_dc sweep from -0.3 to +0.3 V, tail Vsd and follower error printed; see the body-bias
-       driver rows below.
+     - ota_dc sweep from -0.3 to +0.3 V: the least tail Vsd over -0.25 to +0.25 V is 617 mV
+       at tt, 252 mV at ss, -40 C, 1.62 V and 209 mV at sf, -40 C, 1.62 V, so the thick-oxide
+       pair stays and the fallback is not used (signoff sim). bbd_ac at the same points gives
+       at least 74.4 deg of phase margin.
    * - 3
      - The threshold error budget adds to 29 to 31 %, because the 3C nodes see the same
        parasitic as the C nodes and kickback was not counted.
@@ -70,20 +72,26 @@ were made with ``signoff sim signoff/sram_abb.toml BENCH`` at the corner given; 
      - medium
      - The whole-macro bench keeps 0.5 us of retention and three wakes, timed at one corner
        before CI.
-     - top at tt on one thread; see the run times in the README. The 10 minute aim is missed.
+     - top on one thread: 19.2 minutes at tt and 20.0 minutes at ss, -40 C, 1.62 V, run side
+       by side (signoff sim). The 10 minute aim is missed; the parse of 3,300 kit devices, the
+       17,900 circuit equations and about 28,000 time steps set the time.
    * - 8
      - A 1 MOhm ladder behind vbbref's 10 kOhm source moves the FBB tap by 7.4 mV and draws
        more than 1 uA at its low-resistance corner.
      - low
      - Ladder of at least 2 MOhm at the low-resistance corner.
-     - bbd_ac prints the tap error with the 10 kOhm source at every corner.
+     - bbd_ac prints the tap error with the 10 kOhm source: at most 2.15 mV at tt and 3.37 mV
+       over all 20 corner points; the ladder is 3.42 MOhm at tt and 2.93 MOhm at ff, -40 C
+       (signoff sim).
    * - 9
      - The whole-macro run never exercised FBB or the 0.5 V step from FBB to RBB with data held.
      - medium
      - Three wakes in top (typical, slow, leaky) with a read-back after each; bbd_ac steps the
        code from FBB to RBB into the p-well load.
      - top at tt: the p-well sits at +0.248 V after the slow die's wake and at -0.251 V after
-       the leaky die's, and every word reads back after both.
+       the leaky die's, and every word reads back after both. bbd_ac steps the code from FBB
+       to RBB: the p-well settles within 5 mV in 0.81 us at tt and at most 1.01 us over the
+       20 corner points, against the 1.5 us of the apply step.
    * - 10
      - Writes issued from the first clk edge after ready are dropped by the synchroniser, so
        two words read wrong.

@@ -47,11 +47,6 @@ proc top::wakes {} {
     list [list typical $first] [list slow $again] [list leaky $again]
 }
 
-# Accesses that the macro must take: all but the first two of each wake
-proc top::taken {accesses} {
-    lrange $accesses 2 end
-}
-
 # Absolute times of every wake and access, ns
 proc top::timeline {} {
     variable first_wake_ns

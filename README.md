@@ -22,22 +22,26 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-The table holds the specification's rows. "Schematic" means the hand-written netlists with junction areas and estimated wire loads; the monitor's rows are the specification's on the extracted layout, which does not exist yet, so they stay open. Run names are `signoff sim signoff/sram_abb.toml BENCH` at the corner given.
+The table holds the specification's rows, as the whole sign-off run (`make test`, on a clean clone on 2026-12-22) measured them. Every figure comes from the schematic: the hand-written netlists with junction areas and estimated wire loads. The monitor's threshold rows are the specification's on the extracted layout, which is not drawn yet, so they stay open under lmon_core_layout in signoff/pending although the schematic meets them. Figures at the nominal tt point (1.80 V, 27 C) of benches that sign-off runs only at the temperature and supply ends come from `signoff sim signoff/sram_abb.toml BENCH --corner tt --at temp=27 --at vdd=1.8`.
 
-| row | figure | limit | value | source, run |
+| row | figure | limit | worst in the sign-off run | at tt, 1.80 V, 27 C |
 |---|---|---|---|---|
-| main_typical | top.main_ok | 1 | 1 | schematic, top at tt, 1.80 V, 27 C |
-| wake_to_ready | top.t_ready_us | at most 12 us (stretch 7 us) | 7.55 us | schematic, top at tt; 7.55 us at ss, 1.62 V, -40 C |
-| bin_matches_replica | top.bin_ok | 1 | 1 (bins 00, 01, 10 at 100.0, 10.1 and 1003 nA) | schematic, top at tt |
-| words_read_back | top.words_ok | at least 32 | 32 | schematic, top at tt; 32 at ss, 1.62 V, -40 C |
-| retention_periphery_current | top.i_ret_ua | at most 20 uA | 8.0 uA | schematic, top at tt |
-| calibration_supply_current | top.i_cal_ua | at most 60 uA | 9.5 uA | schematic, top at tt |
-| threshold_low_error | thr.lo_err_pct | at most 30 % | 0.09 % (tt) | schematic, thr at tt; extracted layout not drawn |
-| threshold_high_error | thr.hi_err_pct | at most 30 % | 0.82 % (tt) | schematic, thr at tt; extracted layout not drawn |
-| threshold mismatch rows | thr.lo_err_pct, thr.hi_err_pct | every one of 30 samples at most 30 % | worst 8.0 % and 3.4 % | schematic, thr at tt, 30 samples |
-| bias_driver_phase_margin | bbd_ac.pm_deg | at least 60 deg | 80.3 deg (tt), 74.4 deg worst of 20 points | schematic, bbd_ac at tt and at every corner end |
-| read_snm | snm.rsnm_mv | mean less 3 sigma at least 120 mV | 316.6 mV worst of the tt ends, 30 samples | schematic, snm at tt |
-| model_trip_agreement, sequencer and flow rows | | | not built yet | listed in signoff/pending |
+| main_typical, main, main_memory_corners | top.main_ok | 1 | 1 at all 15 points (tt, ss, ff at the four ends; sf; fs) | 1 |
+| wake_to_ready | top.t_ready_us | at most 12 us | 7.551 us (tt, 85 C, 1.62 V) | 7.551 us |
+| wake_to_ready_stretch | top.t_ready_us | at most 7 us (stretch) | 7.551 us, missed | 7.551 us |
+| bin_matches_replica | top.bin_ok | 1 | 1 | 1: bins 00, 01, 10 at 100.0, 10.1 and 1003 nA |
+| words_read_back | top.words_ok | at least 32 | 32 | 32 |
+| threshold_low_error | thr.lo_err_pct | at most 30 % | 1.62 % (tt, 85 C, 1.98 V) | 0.09 % |
+| threshold_high_error | thr.hi_err_pct | at most 30 % | 1.57 % (ss, 85 C, 1.98 V) | 0.82 % |
+| threshold_low_error_mismatch | thr.lo_err_pct | every one of 30 samples at most 30 % | 8.04 % (sample 19) | |
+| threshold_high_error_mismatch | thr.hi_err_pct | every one of 30 samples at most 30 % | 3.35 % (sample 28) | |
+| bias_driver_phase_margin | bbd_ac.pm_deg | at least 60 deg | 74.4 deg (ff, 85 C, 1.62 V) | 80.3 deg |
+| read_snm | snm.rsnm_mv | mean less 3 sigma at least 120 mV | 316.6 mV (tt, 85 C, 1.62 V, 30 samples) | 416.6 mV (one cell, no mismatch) |
+| retention_periphery_current | top.i_ret_ua | at most 20 uA | 8.02 uA | 8.02 uA |
+| calibration_supply_current | top.i_cal_ua | at most 60 uA | 9.49 uA | 9.49 uA |
+| model_trip_agreement, sequencer_bench, sequencer_reset, flow rows | | | not built yet, open in signoff/pending | |
+
+The body-bias driver's tap error is at most 3.4 mV over the 20 corner points, its quiescent current at most 5.0 uA, and the p-well settles within 5 mV of a step from FBB to RBB in at most 1.01 us of the 1.5 us apply step (bbd_ac, every corner). At ss, 1.62 V, -40 C the comparators decide a 2 mV overdrive in 15.3 ns at most (cmp bench), and the follower's input pair keeps 252 mV across its tail (ota_dc); neither bench is part of the sign-off run.
 
 The sequencer draws no supply current in d_cosim, so i_ret_ua and i_cal_ua cover the transistor-level cells only: every analog block, the array with its periphery and the kit buffers around the sequencer.
 
@@ -79,6 +83,10 @@ A rising edge of wake toggles a request flop in the sequencer. That pulls ready 
 Wake to ready is 75 to 76 cycles, about 7.55 us, against the specification's 12 us and its 7 us stretch. The lo comparator trips at I_LO = IREF/3 = 33.3 nA, where the replica ramp on C meets the reference ramp on 3C, and the hi comparator at I_HI = 3 IREF = 300 nA. At both thresholds the two compared ramps are identical, so the window length and the clock's accuracy cancel.
 
 The pre-bias switch on the replica mirror gate is closed whenever the replica is off, retention included, so a wake after a long retention starts from the I_LO operating point.
+
+## Run times
+
+A whole-macro run (top) carries 3,300 kit devices and 17,900 circuit equations through about 26 us and 28,000 time steps. It took 19.2 minutes at tt and 20.0 minutes at ss, 1.62 V, -40 C on one thread each, run side by side, and 17 to 24 minutes a run in the sign-off run with eight at a time. That misses the 10 minute aim for one run. The whole sign-off run took 47 minutes on 8 cores (364 CPU minutes), within the 60 minutes allowed but over the 30 minute aim.
 
 ## Sign-off
 
