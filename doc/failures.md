@@ -3,6 +3,7 @@
 Each entry names a failure met while the macro was built, its cause and its fix, with the bench and corner of the figures.
 
 ## Sequencer never started in the whole macro
+
 In the first whole-macro run at tt the sequencer stayed in its reset state: int_rst never fell, ready never rose and every read returned the precharge level. The input bridges into Icarus had two thresholds (30 and 70 % of vdd), so an analog sample on a kit buffer's edge reached Verilog as x, and a 0-x-1 transition on wake counts as two rising edges. The wake request toggled twice and cancelled itself, and clk_cal was counted twice per cycle. The bridges now have a single threshold at half of vdd, and the sequencer-only deck reaches ready 7.55 us after wake (top deck's sequencer part alone, tt).
 
 ## Kit delay cell aborts at the slow corner
@@ -63,7 +64,9 @@ ota_dc at tt took 9.5 minutes for a 61-point sweep and the first bbd_ac runs spe
 In the corner sweep, bbd_ac at tt, -40 C, 1.62 V printed t_settle_us = 2.84 while every other point gave 0.6 to 1.0 us. The far well section (r3) swung by about 3 mV from point to point from 2.7 us onward, the trapezoidal rule ringing on the 0.3 ns well sections at the 10 ns step, and the 5 mV test caught it. The deck now runs with Gear integration and the same point gives 0.80 us with a flat tail at -250.67 mV.
 
 ## Whole-macro run over its 10 minute aim
-The first complete whole-macro run at tt took 22.7 minutes on one thread (top, tt). About 3,300 kit devices give 17,900 circuit equations, since the kit's MOSFET models add a body-resistance network, and each of the 520 edges of clk_cal alone costs 15 to 20 time steps. Three changes were tried and kept: the KLU solver (transient of a 1 us trial from 57 to 32 s), a smooth calibration clock without breakpoints (3 us trial from 140 to 102 s), and device bypass with a 10 uV node tolerance (full run from 25.0 to 19.2 minutes with the same bins and words; a 100 pA current tolerance on top gave 17.5 minutes but moved the 10 nA replica figure by 1 %, so it was left out). The run now takes 19.2 minutes at tt and 20.0 minutes at ss, 1.62 V, -40 C, still over the aim; the count of devices and edges is set by the specification's array and bench, so the miss is recorded.
+
+The first complete whole-macro run at tt took 22.7 minutes on one thread (top, tt). About 3,300 kit devices give 17,900 circuit equations, since the kit's MOSFET models add a body-resistance network, and each of the 520 edges of clk_cal alone costs 15 to 20 time steps. Three changes were tried and kept: the KLU solver (transient of a 1 us trial from 57 to 32 s), a smooth calibration clock without breakpoints (3 us trial from 140 to 102 s), and device bypass with a 10 uV node tolerance (the full runs at tt just before and after it took 25.0 and 19.2 minutes with the same bins and words, though some blocks were also edited between the two; on the earlier netlist, bypass with a 100 pA current tolerance as well gave 17.5 minutes but moved the 10 nA replica figure by 1 %, so that tolerance was left out). The run now takes 19.2 minutes at tt and 20.0 minutes at ss, 1.62 V, -40 C, still over the aim; the count of devices and edges is set by the specification's array and bench, so the miss is recorded.
 
 ## Post script read the operating-point listing as a wake line
+
 The first whole-macro run with a working sequencer printed no figures, because ngspice lists every node of the operating point and the node named wake matched the deck's own "wake" result lines, which meas/top.tcl then refused as garbled (top, tt). The deck's result lines now start with "wake:", "qsample:", "bench:" and "current:", and tests/top.test holds a case with such a node listing.
