@@ -1,13 +1,16 @@
 # sram_abb build, benches and checks
 
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG      := signoff/sram_abb.toml
+MONITOR     := signoff/lmon_core.toml
 CORNER      ?= tt
 BENCH       ?= top
+PIECES      := replica mirror intcap cmp lmon_core
 
-.PHONY: all rtl stim vgrep check test top sim clean
+.PHONY: all rtl layout png stim vgrep check test top sim crossings clean
 
-all: rtl
+all: rtl layout
 
 # sequencer for d_cosim in the top deck
 rtl: build/cal_seq.vvp
@@ -16,6 +19,20 @@ build/cal_seq.vvp: rtl/cal_seq.sv benches/cal_seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s cal_seq_cosim -o $@ \
 	    $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $^
+
+# drawn monitor: one GDS a piece and the whole block, from the Magic scripts
+layout: $(PIECES:%=build/layout/%.gds)
+
+$(PIECES:%=build/layout/%.gds) &: $(wildcard layout/*.tcl)
+	mkdir -p build/layout
+	rm -f $(PIECES:%=build/layout/%.gds)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lmon_core.tcl \
+	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	for piece in $(PIECES); do test -s build/layout/$$piece.gds || { cat build/layout/magic.log; exit 1; }; done
+
+# picture of the drawn monitor for the docs
+png: layout
+	klayout -zz -r gen/lmon_core_png.py -rd gds=build/layout/lmon_core.gds -rd png=doc/lmon_core.png
 
 # generated bench includes
 stim:
@@ -28,17 +45,34 @@ vgrep:
 check:
 	tclsh tests/all.tcl
 
-# the project's test command: tcltest suite, then the whole sign-off
-test: rtl check
+# the project's test command: tcltest suite, then both sign-off configurations, whole
+test: rtl layout check
+	signoff run $(MONITOR)
 	signoff run $(CONFIG)
 
-# the main job: the whole macro at one corner
-top: rtl
-	signoff sim $(CONFIG) top --corner $(CORNER)
+# the main job: one whole-macro run at tt, 27 C, 1.8 V
+top: rtl layout
+	signoff sim $(CONFIG) top --corner tt --at temp=27 --at vdd=1.8 --samples 0
 
-# any bench at any corner, e.g. make sim BENCH=thr CORNER=ss
-sim: rtl
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+# any bench at any corner and its temperature and supply ends, e.g. make sim BENCH=thr CORNER=ss
+sim: rtl layout
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# Crossings of the ranges that the corners leave out, one run each, outside CI; the logs go to
+# build/crossings and the results to doc/crossings.md. Benches run side by side, corners in turn.
+CROSSINGS := ss_cold_low ff_hot_low ss_rc_low ff_rc_high
+crossings: rtl layout
+	mkdir -p build/crossings
+	for bench in cmp ota_dc thr bbd_ac snm array_rw; do \
+	    corners="$(CROSSINGS)"; \
+	    case $$bench in snm|array_rw) corners="$$corners sf_cold_low fs_hot_low";; esac; \
+	    ( for corner in $$corners; do \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	            > build/crossings/$${bench}_$$corner.log 2>&1; \
+	        cp build/signoff/crossings.sim.$$bench/spec/$$bench/*/run.log \
+	            build/crossings/$${bench}_$$corner.run.log; \
+	      done ) & \
+	done; wait
 
 clean:
 	rm -rf build

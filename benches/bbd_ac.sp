@@ -4,12 +4,21 @@
 .include ../cells/bb_ota.spice
 .include ../cells/pwell.spice
 .include ../cells/bitcell.spice
+.include ../cells/mirror.spice
 
 .param vbbref=0.5 tedge=0.2u trf=100p
+
+* cycles of clk_cal in the apply step, as cal_seq's N_BIAS
+.param n_bias=10
+.csparam t_apply_end={tedge + n_bias*100n}
 
 * The trapezoidal rule rings on the 0.3 ns well sections once the step grows to 10 ns, which showed
 * up as a false 5 mV excursion 2.5 us after the edge, so the step runs with Gear integration.
 .option method=gear
+
+* With the default 100 iterations the operating point fell back to gmin stepping, which drops the
+* nodesets and leaves every bitcell balanced at q = qb; 1000 lets Newton converge from them.
+.option itl1=1000
 
 * supplies, with the OTA vdd branch sensed
 Vdd vdd 0 {vdd}
@@ -17,11 +26,16 @@ Vneg vneg 0 {vneg}
 Vss vss 0 0
 Vsense vdd vdd_ota 0
 
-* ladder reference and OTA bias current
+* ladder reference
 Vref vref 0 {vbbref}
 Rref vref vbbref 10k
-Iib vdd ib 2u
-Rib vdd ib 1G
+
+* OTA bias from the 100 nA reference through the monitor's x20 mirror, replica off and
+* integrating nodes held at ground as in retention
+Iiref iref 0 100n
+Riref iref 0 1G
+Xmirror rep iref iota vss vss vss vss vss vdd vss mirror
+Viota iota ib 0
 
 * code through kit buffers, FBB until tedge and RBB after it (the DC values serve the operating points)
 Vrbb rbb_drive 0 DC 0 PWL(0 0 {tedge} 0 {tedge+trf} {vdd})
@@ -46,49 +60,41 @@ Iprobe 0 vpw DC 0 AC 0
 .nodeset v(vpw)=0 v(out)=0 v(xota.cs)=1 v(xota.o1)=0.35 v(xota.d2)=0.35
 
 * array load on the p-well, checkerboard held in retention
-.subckt held0 bit wl vdda vss vpw
-Xcell bit bit wl vdda vss vpw bitcell
-.nodeset v(xcell.q)=0
-.ends
-.subckt held1 bit wl vdda vss vpw
-Xcell bit bit wl vdda vss vpw bitcell
-.nodeset v(xcell.q)=1.8
-.ends
 .subckt row_even bit wl vdda vss vpw
-Xc0 bit wl vdda vss vpw held0
-Xc1 bit wl vdda vss vpw held1
-Xc2 bit wl vdda vss vpw held0
-Xc3 bit wl vdda vss vpw held1
-Xc4 bit wl vdda vss vpw held0
-Xc5 bit wl vdda vss vpw held1
-Xc6 bit wl vdda vss vpw held0
-Xc7 bit wl vdda vss vpw held1
-Xc8 bit wl vdda vss vpw held0
-Xc9 bit wl vdda vss vpw held1
-Xc10 bit wl vdda vss vpw held0
-Xc11 bit wl vdda vss vpw held1
-Xc12 bit wl vdda vss vpw held0
-Xc13 bit wl vdda vss vpw held1
-Xc14 bit wl vdda vss vpw held0
-Xc15 bit wl vdda vss vpw held1
+Xc0 bit bit wl vdda vss vpw bitcell
+Xc1 bit bit wl vdda vss vpw bitcell
+Xc2 bit bit wl vdda vss vpw bitcell
+Xc3 bit bit wl vdda vss vpw bitcell
+Xc4 bit bit wl vdda vss vpw bitcell
+Xc5 bit bit wl vdda vss vpw bitcell
+Xc6 bit bit wl vdda vss vpw bitcell
+Xc7 bit bit wl vdda vss vpw bitcell
+Xc8 bit bit wl vdda vss vpw bitcell
+Xc9 bit bit wl vdda vss vpw bitcell
+Xc10 bit bit wl vdda vss vpw bitcell
+Xc11 bit bit wl vdda vss vpw bitcell
+Xc12 bit bit wl vdda vss vpw bitcell
+Xc13 bit bit wl vdda vss vpw bitcell
+Xc14 bit bit wl vdda vss vpw bitcell
+Xc15 bit bit wl vdda vss vpw bitcell
 .ends
 .subckt row_odd bit wl vdda vss vpw
-Xc0 bit wl vdda vss vpw held1
-Xc1 bit wl vdda vss vpw held0
-Xc2 bit wl vdda vss vpw held1
-Xc3 bit wl vdda vss vpw held0
-Xc4 bit wl vdda vss vpw held1
-Xc5 bit wl vdda vss vpw held0
-Xc6 bit wl vdda vss vpw held1
-Xc7 bit wl vdda vss vpw held0
-Xc8 bit wl vdda vss vpw held1
-Xc9 bit wl vdda vss vpw held0
-Xc10 bit wl vdda vss vpw held1
-Xc11 bit wl vdda vss vpw held0
-Xc12 bit wl vdda vss vpw held1
-Xc13 bit wl vdda vss vpw held0
-Xc14 bit wl vdda vss vpw held1
-Xc15 bit wl vdda vss vpw held0
+Xc0 bit bit wl vdda vss vpw bitcell
+Xc1 bit bit wl vdda vss vpw bitcell
+Xc2 bit bit wl vdda vss vpw bitcell
+Xc3 bit bit wl vdda vss vpw bitcell
+Xc4 bit bit wl vdda vss vpw bitcell
+Xc5 bit bit wl vdda vss vpw bitcell
+Xc6 bit bit wl vdda vss vpw bitcell
+Xc7 bit bit wl vdda vss vpw bitcell
+Xc8 bit bit wl vdda vss vpw bitcell
+Xc9 bit bit wl vdda vss vpw bitcell
+Xc10 bit bit wl vdda vss vpw bitcell
+Xc11 bit bit wl vdda vss vpw bitcell
+Xc12 bit bit wl vdda vss vpw bitcell
+Xc13 bit bit wl vdda vss vpw bitcell
+Xc14 bit bit wl vdda vss vpw bitcell
+Xc15 bit bit wl vdda vss vpw bitcell
 .ends
 Xwell vpw pw0 pw1 pw2 pw3 vdd pwell
 Xrow0 vdd vss vdd vss pw0 row_even
@@ -108,9 +114,78 @@ Xrow13 vdd vss vdd vss pw3 row_odd
 Xrow14 vdd vss vdd vss pw3 row_even
 Xrow15 vdd vss vdd vss pw3 row_odd
 
+* The checkerboard is set at top level, because a .nodeset inside a subcircuit is ignored and
+* left every cell balanced at q = qb in the first cut of this bench.
+.nodeset v(xrow0.xc0.q)=0 v(xrow0.xc1.q)={vdd} v(xrow0.xc2.q)=0 v(xrow0.xc3.q)={vdd} v(xrow0.xc4.q)=0 v(xrow0.xc5.q)={vdd} v(xrow0.xc6.q)=0 v(xrow0.xc7.q)={vdd}
++ v(xrow0.xc8.q)=0 v(xrow0.xc9.q)={vdd} v(xrow0.xc10.q)=0 v(xrow0.xc11.q)={vdd} v(xrow0.xc12.q)=0 v(xrow0.xc13.q)={vdd} v(xrow0.xc14.q)=0 v(xrow0.xc15.q)={vdd}
+.nodeset v(xrow0.xc0.qb)={vdd} v(xrow0.xc1.qb)=0 v(xrow0.xc2.qb)={vdd} v(xrow0.xc3.qb)=0 v(xrow0.xc4.qb)={vdd} v(xrow0.xc5.qb)=0 v(xrow0.xc6.qb)={vdd} v(xrow0.xc7.qb)=0
++ v(xrow0.xc8.qb)={vdd} v(xrow0.xc9.qb)=0 v(xrow0.xc10.qb)={vdd} v(xrow0.xc11.qb)=0 v(xrow0.xc12.qb)={vdd} v(xrow0.xc13.qb)=0 v(xrow0.xc14.qb)={vdd} v(xrow0.xc15.qb)=0
+.nodeset v(xrow1.xc0.q)={vdd} v(xrow1.xc1.q)=0 v(xrow1.xc2.q)={vdd} v(xrow1.xc3.q)=0 v(xrow1.xc4.q)={vdd} v(xrow1.xc5.q)=0 v(xrow1.xc6.q)={vdd} v(xrow1.xc7.q)=0
++ v(xrow1.xc8.q)={vdd} v(xrow1.xc9.q)=0 v(xrow1.xc10.q)={vdd} v(xrow1.xc11.q)=0 v(xrow1.xc12.q)={vdd} v(xrow1.xc13.q)=0 v(xrow1.xc14.q)={vdd} v(xrow1.xc15.q)=0
+.nodeset v(xrow1.xc0.qb)=0 v(xrow1.xc1.qb)={vdd} v(xrow1.xc2.qb)=0 v(xrow1.xc3.qb)={vdd} v(xrow1.xc4.qb)=0 v(xrow1.xc5.qb)={vdd} v(xrow1.xc6.qb)=0 v(xrow1.xc7.qb)={vdd}
++ v(xrow1.xc8.qb)=0 v(xrow1.xc9.qb)={vdd} v(xrow1.xc10.qb)=0 v(xrow1.xc11.qb)={vdd} v(xrow1.xc12.qb)=0 v(xrow1.xc13.qb)={vdd} v(xrow1.xc14.qb)=0 v(xrow1.xc15.qb)={vdd}
+.nodeset v(xrow2.xc0.q)=0 v(xrow2.xc1.q)={vdd} v(xrow2.xc2.q)=0 v(xrow2.xc3.q)={vdd} v(xrow2.xc4.q)=0 v(xrow2.xc5.q)={vdd} v(xrow2.xc6.q)=0 v(xrow2.xc7.q)={vdd}
++ v(xrow2.xc8.q)=0 v(xrow2.xc9.q)={vdd} v(xrow2.xc10.q)=0 v(xrow2.xc11.q)={vdd} v(xrow2.xc12.q)=0 v(xrow2.xc13.q)={vdd} v(xrow2.xc14.q)=0 v(xrow2.xc15.q)={vdd}
+.nodeset v(xrow2.xc0.qb)={vdd} v(xrow2.xc1.qb)=0 v(xrow2.xc2.qb)={vdd} v(xrow2.xc3.qb)=0 v(xrow2.xc4.qb)={vdd} v(xrow2.xc5.qb)=0 v(xrow2.xc6.qb)={vdd} v(xrow2.xc7.qb)=0
++ v(xrow2.xc8.qb)={vdd} v(xrow2.xc9.qb)=0 v(xrow2.xc10.qb)={vdd} v(xrow2.xc11.qb)=0 v(xrow2.xc12.qb)={vdd} v(xrow2.xc13.qb)=0 v(xrow2.xc14.qb)={vdd} v(xrow2.xc15.qb)=0
+.nodeset v(xrow3.xc0.q)={vdd} v(xrow3.xc1.q)=0 v(xrow3.xc2.q)={vdd} v(xrow3.xc3.q)=0 v(xrow3.xc4.q)={vdd} v(xrow3.xc5.q)=0 v(xrow3.xc6.q)={vdd} v(xrow3.xc7.q)=0
++ v(xrow3.xc8.q)={vdd} v(xrow3.xc9.q)=0 v(xrow3.xc10.q)={vdd} v(xrow3.xc11.q)=0 v(xrow3.xc12.q)={vdd} v(xrow3.xc13.q)=0 v(xrow3.xc14.q)={vdd} v(xrow3.xc15.q)=0
+.nodeset v(xrow3.xc0.qb)=0 v(xrow3.xc1.qb)={vdd} v(xrow3.xc2.qb)=0 v(xrow3.xc3.qb)={vdd} v(xrow3.xc4.qb)=0 v(xrow3.xc5.qb)={vdd} v(xrow3.xc6.qb)=0 v(xrow3.xc7.qb)={vdd}
++ v(xrow3.xc8.qb)=0 v(xrow3.xc9.qb)={vdd} v(xrow3.xc10.qb)=0 v(xrow3.xc11.qb)={vdd} v(xrow3.xc12.qb)=0 v(xrow3.xc13.qb)={vdd} v(xrow3.xc14.qb)=0 v(xrow3.xc15.qb)={vdd}
+.nodeset v(xrow4.xc0.q)=0 v(xrow4.xc1.q)={vdd} v(xrow4.xc2.q)=0 v(xrow4.xc3.q)={vdd} v(xrow4.xc4.q)=0 v(xrow4.xc5.q)={vdd} v(xrow4.xc6.q)=0 v(xrow4.xc7.q)={vdd}
++ v(xrow4.xc8.q)=0 v(xrow4.xc9.q)={vdd} v(xrow4.xc10.q)=0 v(xrow4.xc11.q)={vdd} v(xrow4.xc12.q)=0 v(xrow4.xc13.q)={vdd} v(xrow4.xc14.q)=0 v(xrow4.xc15.q)={vdd}
+.nodeset v(xrow4.xc0.qb)={vdd} v(xrow4.xc1.qb)=0 v(xrow4.xc2.qb)={vdd} v(xrow4.xc3.qb)=0 v(xrow4.xc4.qb)={vdd} v(xrow4.xc5.qb)=0 v(xrow4.xc6.qb)={vdd} v(xrow4.xc7.qb)=0
++ v(xrow4.xc8.qb)={vdd} v(xrow4.xc9.qb)=0 v(xrow4.xc10.qb)={vdd} v(xrow4.xc11.qb)=0 v(xrow4.xc12.qb)={vdd} v(xrow4.xc13.qb)=0 v(xrow4.xc14.qb)={vdd} v(xrow4.xc15.qb)=0
+.nodeset v(xrow5.xc0.q)={vdd} v(xrow5.xc1.q)=0 v(xrow5.xc2.q)={vdd} v(xrow5.xc3.q)=0 v(xrow5.xc4.q)={vdd} v(xrow5.xc5.q)=0 v(xrow5.xc6.q)={vdd} v(xrow5.xc7.q)=0
++ v(xrow5.xc8.q)={vdd} v(xrow5.xc9.q)=0 v(xrow5.xc10.q)={vdd} v(xrow5.xc11.q)=0 v(xrow5.xc12.q)={vdd} v(xrow5.xc13.q)=0 v(xrow5.xc14.q)={vdd} v(xrow5.xc15.q)=0
+.nodeset v(xrow5.xc0.qb)=0 v(xrow5.xc1.qb)={vdd} v(xrow5.xc2.qb)=0 v(xrow5.xc3.qb)={vdd} v(xrow5.xc4.qb)=0 v(xrow5.xc5.qb)={vdd} v(xrow5.xc6.qb)=0 v(xrow5.xc7.qb)={vdd}
++ v(xrow5.xc8.qb)=0 v(xrow5.xc9.qb)={vdd} v(xrow5.xc10.qb)=0 v(xrow5.xc11.qb)={vdd} v(xrow5.xc12.qb)=0 v(xrow5.xc13.qb)={vdd} v(xrow5.xc14.qb)=0 v(xrow5.xc15.qb)={vdd}
+.nodeset v(xrow6.xc0.q)=0 v(xrow6.xc1.q)={vdd} v(xrow6.xc2.q)=0 v(xrow6.xc3.q)={vdd} v(xrow6.xc4.q)=0 v(xrow6.xc5.q)={vdd} v(xrow6.xc6.q)=0 v(xrow6.xc7.q)={vdd}
++ v(xrow6.xc8.q)=0 v(xrow6.xc9.q)={vdd} v(xrow6.xc10.q)=0 v(xrow6.xc11.q)={vdd} v(xrow6.xc12.q)=0 v(xrow6.xc13.q)={vdd} v(xrow6.xc14.q)=0 v(xrow6.xc15.q)={vdd}
+.nodeset v(xrow6.xc0.qb)={vdd} v(xrow6.xc1.qb)=0 v(xrow6.xc2.qb)={vdd} v(xrow6.xc3.qb)=0 v(xrow6.xc4.qb)={vdd} v(xrow6.xc5.qb)=0 v(xrow6.xc6.qb)={vdd} v(xrow6.xc7.qb)=0
++ v(xrow6.xc8.qb)={vdd} v(xrow6.xc9.qb)=0 v(xrow6.xc10.qb)={vdd} v(xrow6.xc11.qb)=0 v(xrow6.xc12.qb)={vdd} v(xrow6.xc13.qb)=0 v(xrow6.xc14.qb)={vdd} v(xrow6.xc15.qb)=0
+.nodeset v(xrow7.xc0.q)={vdd} v(xrow7.xc1.q)=0 v(xrow7.xc2.q)={vdd} v(xrow7.xc3.q)=0 v(xrow7.xc4.q)={vdd} v(xrow7.xc5.q)=0 v(xrow7.xc6.q)={vdd} v(xrow7.xc7.q)=0
++ v(xrow7.xc8.q)={vdd} v(xrow7.xc9.q)=0 v(xrow7.xc10.q)={vdd} v(xrow7.xc11.q)=0 v(xrow7.xc12.q)={vdd} v(xrow7.xc13.q)=0 v(xrow7.xc14.q)={vdd} v(xrow7.xc15.q)=0
+.nodeset v(xrow7.xc0.qb)=0 v(xrow7.xc1.qb)={vdd} v(xrow7.xc2.qb)=0 v(xrow7.xc3.qb)={vdd} v(xrow7.xc4.qb)=0 v(xrow7.xc5.qb)={vdd} v(xrow7.xc6.qb)=0 v(xrow7.xc7.qb)={vdd}
++ v(xrow7.xc8.qb)=0 v(xrow7.xc9.qb)={vdd} v(xrow7.xc10.qb)=0 v(xrow7.xc11.qb)={vdd} v(xrow7.xc12.qb)=0 v(xrow7.xc13.qb)={vdd} v(xrow7.xc14.qb)=0 v(xrow7.xc15.qb)={vdd}
+.nodeset v(xrow8.xc0.q)=0 v(xrow8.xc1.q)={vdd} v(xrow8.xc2.q)=0 v(xrow8.xc3.q)={vdd} v(xrow8.xc4.q)=0 v(xrow8.xc5.q)={vdd} v(xrow8.xc6.q)=0 v(xrow8.xc7.q)={vdd}
++ v(xrow8.xc8.q)=0 v(xrow8.xc9.q)={vdd} v(xrow8.xc10.q)=0 v(xrow8.xc11.q)={vdd} v(xrow8.xc12.q)=0 v(xrow8.xc13.q)={vdd} v(xrow8.xc14.q)=0 v(xrow8.xc15.q)={vdd}
+.nodeset v(xrow8.xc0.qb)={vdd} v(xrow8.xc1.qb)=0 v(xrow8.xc2.qb)={vdd} v(xrow8.xc3.qb)=0 v(xrow8.xc4.qb)={vdd} v(xrow8.xc5.qb)=0 v(xrow8.xc6.qb)={vdd} v(xrow8.xc7.qb)=0
++ v(xrow8.xc8.qb)={vdd} v(xrow8.xc9.qb)=0 v(xrow8.xc10.qb)={vdd} v(xrow8.xc11.qb)=0 v(xrow8.xc12.qb)={vdd} v(xrow8.xc13.qb)=0 v(xrow8.xc14.qb)={vdd} v(xrow8.xc15.qb)=0
+.nodeset v(xrow9.xc0.q)={vdd} v(xrow9.xc1.q)=0 v(xrow9.xc2.q)={vdd} v(xrow9.xc3.q)=0 v(xrow9.xc4.q)={vdd} v(xrow9.xc5.q)=0 v(xrow9.xc6.q)={vdd} v(xrow9.xc7.q)=0
++ v(xrow9.xc8.q)={vdd} v(xrow9.xc9.q)=0 v(xrow9.xc10.q)={vdd} v(xrow9.xc11.q)=0 v(xrow9.xc12.q)={vdd} v(xrow9.xc13.q)=0 v(xrow9.xc14.q)={vdd} v(xrow9.xc15.q)=0
+.nodeset v(xrow9.xc0.qb)=0 v(xrow9.xc1.qb)={vdd} v(xrow9.xc2.qb)=0 v(xrow9.xc3.qb)={vdd} v(xrow9.xc4.qb)=0 v(xrow9.xc5.qb)={vdd} v(xrow9.xc6.qb)=0 v(xrow9.xc7.qb)={vdd}
++ v(xrow9.xc8.qb)=0 v(xrow9.xc9.qb)={vdd} v(xrow9.xc10.qb)=0 v(xrow9.xc11.qb)={vdd} v(xrow9.xc12.qb)=0 v(xrow9.xc13.qb)={vdd} v(xrow9.xc14.qb)=0 v(xrow9.xc15.qb)={vdd}
+.nodeset v(xrow10.xc0.q)=0 v(xrow10.xc1.q)={vdd} v(xrow10.xc2.q)=0 v(xrow10.xc3.q)={vdd} v(xrow10.xc4.q)=0 v(xrow10.xc5.q)={vdd} v(xrow10.xc6.q)=0 v(xrow10.xc7.q)={vdd}
++ v(xrow10.xc8.q)=0 v(xrow10.xc9.q)={vdd} v(xrow10.xc10.q)=0 v(xrow10.xc11.q)={vdd} v(xrow10.xc12.q)=0 v(xrow10.xc13.q)={vdd} v(xrow10.xc14.q)=0 v(xrow10.xc15.q)={vdd}
+.nodeset v(xrow10.xc0.qb)={vdd} v(xrow10.xc1.qb)=0 v(xrow10.xc2.qb)={vdd} v(xrow10.xc3.qb)=0 v(xrow10.xc4.qb)={vdd} v(xrow10.xc5.qb)=0 v(xrow10.xc6.qb)={vdd} v(xrow10.xc7.qb)=0
++ v(xrow10.xc8.qb)={vdd} v(xrow10.xc9.qb)=0 v(xrow10.xc10.qb)={vdd} v(xrow10.xc11.qb)=0 v(xrow10.xc12.qb)={vdd} v(xrow10.xc13.qb)=0 v(xrow10.xc14.qb)={vdd} v(xrow10.xc15.qb)=0
+.nodeset v(xrow11.xc0.q)={vdd} v(xrow11.xc1.q)=0 v(xrow11.xc2.q)={vdd} v(xrow11.xc3.q)=0 v(xrow11.xc4.q)={vdd} v(xrow11.xc5.q)=0 v(xrow11.xc6.q)={vdd} v(xrow11.xc7.q)=0
++ v(xrow11.xc8.q)={vdd} v(xrow11.xc9.q)=0 v(xrow11.xc10.q)={vdd} v(xrow11.xc11.q)=0 v(xrow11.xc12.q)={vdd} v(xrow11.xc13.q)=0 v(xrow11.xc14.q)={vdd} v(xrow11.xc15.q)=0
+.nodeset v(xrow11.xc0.qb)=0 v(xrow11.xc1.qb)={vdd} v(xrow11.xc2.qb)=0 v(xrow11.xc3.qb)={vdd} v(xrow11.xc4.qb)=0 v(xrow11.xc5.qb)={vdd} v(xrow11.xc6.qb)=0 v(xrow11.xc7.qb)={vdd}
++ v(xrow11.xc8.qb)=0 v(xrow11.xc9.qb)={vdd} v(xrow11.xc10.qb)=0 v(xrow11.xc11.qb)={vdd} v(xrow11.xc12.qb)=0 v(xrow11.xc13.qb)={vdd} v(xrow11.xc14.qb)=0 v(xrow11.xc15.qb)={vdd}
+.nodeset v(xrow12.xc0.q)=0 v(xrow12.xc1.q)={vdd} v(xrow12.xc2.q)=0 v(xrow12.xc3.q)={vdd} v(xrow12.xc4.q)=0 v(xrow12.xc5.q)={vdd} v(xrow12.xc6.q)=0 v(xrow12.xc7.q)={vdd}
++ v(xrow12.xc8.q)=0 v(xrow12.xc9.q)={vdd} v(xrow12.xc10.q)=0 v(xrow12.xc11.q)={vdd} v(xrow12.xc12.q)=0 v(xrow12.xc13.q)={vdd} v(xrow12.xc14.q)=0 v(xrow12.xc15.q)={vdd}
+.nodeset v(xrow12.xc0.qb)={vdd} v(xrow12.xc1.qb)=0 v(xrow12.xc2.qb)={vdd} v(xrow12.xc3.qb)=0 v(xrow12.xc4.qb)={vdd} v(xrow12.xc5.qb)=0 v(xrow12.xc6.qb)={vdd} v(xrow12.xc7.qb)=0
++ v(xrow12.xc8.qb)={vdd} v(xrow12.xc9.qb)=0 v(xrow12.xc10.qb)={vdd} v(xrow12.xc11.qb)=0 v(xrow12.xc12.qb)={vdd} v(xrow12.xc13.qb)=0 v(xrow12.xc14.qb)={vdd} v(xrow12.xc15.qb)=0
+.nodeset v(xrow13.xc0.q)={vdd} v(xrow13.xc1.q)=0 v(xrow13.xc2.q)={vdd} v(xrow13.xc3.q)=0 v(xrow13.xc4.q)={vdd} v(xrow13.xc5.q)=0 v(xrow13.xc6.q)={vdd} v(xrow13.xc7.q)=0
++ v(xrow13.xc8.q)={vdd} v(xrow13.xc9.q)=0 v(xrow13.xc10.q)={vdd} v(xrow13.xc11.q)=0 v(xrow13.xc12.q)={vdd} v(xrow13.xc13.q)=0 v(xrow13.xc14.q)={vdd} v(xrow13.xc15.q)=0
+.nodeset v(xrow13.xc0.qb)=0 v(xrow13.xc1.qb)={vdd} v(xrow13.xc2.qb)=0 v(xrow13.xc3.qb)={vdd} v(xrow13.xc4.qb)=0 v(xrow13.xc5.qb)={vdd} v(xrow13.xc6.qb)=0 v(xrow13.xc7.qb)={vdd}
++ v(xrow13.xc8.qb)=0 v(xrow13.xc9.qb)={vdd} v(xrow13.xc10.qb)=0 v(xrow13.xc11.qb)={vdd} v(xrow13.xc12.qb)=0 v(xrow13.xc13.qb)={vdd} v(xrow13.xc14.qb)=0 v(xrow13.xc15.qb)={vdd}
+.nodeset v(xrow14.xc0.q)=0 v(xrow14.xc1.q)={vdd} v(xrow14.xc2.q)=0 v(xrow14.xc3.q)={vdd} v(xrow14.xc4.q)=0 v(xrow14.xc5.q)={vdd} v(xrow14.xc6.q)=0 v(xrow14.xc7.q)={vdd}
++ v(xrow14.xc8.q)=0 v(xrow14.xc9.q)={vdd} v(xrow14.xc10.q)=0 v(xrow14.xc11.q)={vdd} v(xrow14.xc12.q)=0 v(xrow14.xc13.q)={vdd} v(xrow14.xc14.q)=0 v(xrow14.xc15.q)={vdd}
+.nodeset v(xrow14.xc0.qb)={vdd} v(xrow14.xc1.qb)=0 v(xrow14.xc2.qb)={vdd} v(xrow14.xc3.qb)=0 v(xrow14.xc4.qb)={vdd} v(xrow14.xc5.qb)=0 v(xrow14.xc6.qb)={vdd} v(xrow14.xc7.qb)=0
++ v(xrow14.xc8.qb)={vdd} v(xrow14.xc9.qb)=0 v(xrow14.xc10.qb)={vdd} v(xrow14.xc11.qb)=0 v(xrow14.xc12.qb)={vdd} v(xrow14.xc13.qb)=0 v(xrow14.xc14.qb)={vdd} v(xrow14.xc15.qb)=0
+.nodeset v(xrow15.xc0.q)={vdd} v(xrow15.xc1.q)=0 v(xrow15.xc2.q)={vdd} v(xrow15.xc3.q)=0 v(xrow15.xc4.q)={vdd} v(xrow15.xc5.q)=0 v(xrow15.xc6.q)={vdd} v(xrow15.xc7.q)=0
++ v(xrow15.xc8.q)={vdd} v(xrow15.xc9.q)=0 v(xrow15.xc10.q)={vdd} v(xrow15.xc11.q)=0 v(xrow15.xc12.q)={vdd} v(xrow15.xc13.q)=0 v(xrow15.xc14.q)={vdd} v(xrow15.xc15.q)=0
+.nodeset v(xrow15.xc0.qb)=0 v(xrow15.xc1.qb)={vdd} v(xrow15.xc2.qb)=0 v(xrow15.xc3.qb)={vdd} v(xrow15.xc4.qb)=0 v(xrow15.xc5.qb)={vdd} v(xrow15.xc6.qb)=0 v(xrow15.xc7.qb)={vdd}
++ v(xrow15.xc8.qb)=0 v(xrow15.xc9.qb)={vdd} v(xrow15.xc10.qb)=0 v(xrow15.xc11.qb)={vdd} v(xrow15.xc12.qb)=0 v(xrow15.xc13.qb)={vdd} v(xrow15.xc14.qb)=0 v(xrow15.xc15.qb)={vdd}
+
 .control
 set num_threads=1
-save v(vpw) v(out) v(pw3) v(vbbref) i(vprobe) i(vsense) i(vref)
+save v(vpw) v(out) v(pw3) v(vbbref) i(vprobe) i(vsense) i(vref) i(viota)
++ v(xrow0.xc0.q) v(xrow0.xc0.qb) v(xrow0.xc1.q) v(xrow0.xc1.qb)
++ v(xrow15.xc0.q) v(xrow15.xc0.qb) v(xrow15.xc1.q) v(xrow15.xc1.qb)
 let vsup = @vdd[dc]
 let vn = @vneg[dc]
 let vr = @vref[dc]
@@ -123,6 +198,10 @@ let missing = 0
 let vpw_none_mv = 0
 let t_settle_us = 0
 let t_settle_25mv_us = 0
+let vpw_apply_err_mv = 0
+let held_ok = 0
+let held_start = 0
+let held_end = 0
 foreach code rbb zbb fbb
   let pm_$code = 0
   let ugf_$code = 0
@@ -130,6 +209,7 @@ foreach code rbb zbb fbb
   let dc_gain_$code = 0
   let tap_err_$code = 0
   let iq_$code = 0
+  let iota_$code = 0
   let ladder_$code = 0
   let ladder_mohm_$code = 0
 end
@@ -148,18 +228,19 @@ foreach code rbb zbb fbb
   op
   let tap_err_$code = 1000 * (v(pw3) - (vn + level_$code * (vr - vn)))
   let iq_$code = 1e6 * i(vsense)
+  let iota_$code = 1e6 * i(viota)
   let ladder_$code = -1e6 * i(vref)
   let ladder_mohm_$code = (v(vbbref) - vn) / (-i(vref)) / 1e6
 
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
-  ac dec 20 0.1 1g
+  ac dec 10 1 1g
   let tv = -v(out) / v(vpw)
   set vplot = $curplot
 
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
-  ac dec 20 0.1 1g
+  ac dec 10 1 1g
   let ti = -i(vprobe) / (i(vprobe) + 1)
   let tv = {$vplot}.tv
   let loop = (tv * ti - 1) / (tv + ti + 2)
@@ -212,6 +293,43 @@ end
 let t_settle_us = 1e6 * (t5_s - tedge)
 let t_settle_25mv_us = 1e6 * (t25_s - tedge)
 
+* far well section at the end of the apply step, against its final level
+let vpw_apply = 1e30
+meas tran vpw_apply find v(pw3) at=$&t_apply_end
+if vpw_apply gt 1e29
+  echo "ERROR: p-well at the end of the apply step not measured"
+  let missing = missing + 1
+end
+let vpw_apply_err_mv = 1000 * abs(vpw_apply - final)
+
+* Held data, rows nearest (0) and farthest (15) from the well contact: each checked cell
+* must hold its checkerboard value by half the supply, before the step and at the end.
+let held_start = 1
+let held_end = 1
+let last = length(v(pw3)) - 1
+let margin_near0 = v(xrow0.xc0.qb) - v(xrow0.xc0.q)
+let margin_near1 = v(xrow0.xc1.q) - v(xrow0.xc1.qb)
+let margin_far1 = v(xrow15.xc0.q) - v(xrow15.xc0.qb)
+let margin_far0 = v(xrow15.xc1.qb) - v(xrow15.xc1.q)
+let held_start = 1
+let held_end = 1
+if margin_near0[0] lt vsup / 2 or margin_near1[0] lt vsup / 2 or margin_far0[0] lt vsup / 2 or margin_far1[0] lt vsup / 2
+  let held_start = 0
+end
+if margin_near0[last] lt vsup / 2 or margin_near1[last] lt vsup / 2 or margin_far0[last] lt vsup / 2 or margin_far1[last] lt vsup / 2
+  let held_end = 0
+end
+if held_start = 0
+  echo "ERROR: the array load did not start in its checkerboard"
+  let m0 = margin_near0[0]
+  let m1 = margin_near1[0]
+  let m2 = margin_far0[0]
+  let m3 = margin_far1[0]
+  echo "start margins $&m0 $&m1 $&m2 $&m3"
+  let missing = missing + 1
+end
+let held_ok = held_end
+
 if missing gt 0
   echo "ERROR: $&missing measurement(s) of bbd_ac failed"
   quit 1
@@ -262,6 +380,11 @@ echo "ugf_mhz = $&ugf_mhz"
 echo "gm_db = $&gm_db"
 echo "tap_err_mv = $&tap_err_mv"
 echo "iq_ua = $&iq_zbb"
+echo "iota_ua = $&iota_zbb"
+echo "iota_rbb_ua = $&iota_rbb"
+echo "iota_fbb_ua = $&iota_fbb"
+echo "vpw_apply_err_mv = $&vpw_apply_err_mv"
+echo "held_ok = $&held_ok"
 echo "t_settle_us = $&t_settle_us"
 .endc
 

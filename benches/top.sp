@@ -1,4 +1,4 @@
-* sram_abb whole macro: three wakes, checkerboard write and read at 100 MHz, retention
+* sram_abb whole macro: two wakes, checkerboard write and read at 100 MHz, retention
 
 .include ../cells/bitcell.spice
 .include ../cells/precharge.spice
@@ -20,8 +20,11 @@
 .include vgrep.inc
 .include top_stim.inc
 
-* KLU, and device bypass with a 10 uV node tolerance, which took the run at tt from 25 to 19 minutes
-.options klu bypass=1 vntol=1e-5
+* KLU, device bypass with a 10 uV node tolerance, and a relative tolerance of 3e-3, which cut the
+* Newton iterations of the first wake at ss, -40 C, 1.62 V by 41 %. The bench accepts either bin
+* within 30 % of a threshold and a p-well within 25 mV, so the looser tolerance decides nothing;
+* the thresholds themselves are judged by thr at the default tolerance.
+.options klu bypass=1 vntol=1e-5 reltol=3e-3
 
 .param vbbref_v=0.5 iref_a=100n
 .csparam vdd_v={vdd}
@@ -44,12 +47,18 @@ Riref iref 0 1G
 Vssrep vssrep_src 0 0
 Rssrep vssrep vssrep_src 10k
 
-* Replica gate: a typical die until the second wake, then a slow die, then a leaky one, each
-* following temperature as vgrep.inc fits it.
-Bvgrep vgrep_src 0 V = (1 - v(sel_slow) - v(sel_leaky))
+* Replica gate: the corner's typical die for the first wake, then a die on the far side of the
+* first bin, a leaky die (10 uA at tt) after FBB or ZBB and a slow one (1 nA at tt) after RBB, so
+* that the p-well makes the largest step it can with data held. Both are a factor of 100 from
+* typical, which puts their bins beyond doubt at every corner. Each gate voltage follows
+* temperature as vgrep.inc fits it.
+.model hold_switch sw(vt=0.5 vh=0.1 ron=1k roff=1e15)
+Shold load_bin1 bin1_held hold_bin 0 hold_switch
+Chold bin1_held 0 1p
+Bvgrep vgrep_src 0 V = (1 - v(sel_second))
 + * (vg_typ_a0 + vg_typ_a1 * temper + vg_typ_a2 * temper * temper)
-+ + v(sel_slow) * (vg_slow_a0 + vg_slow_a1 * temper + vg_slow_a2 * temper * temper)
-+ + v(sel_leaky) * (vg_leaky_a0 + vg_leaky_a1 * temper + vg_leaky_a2 * temper * temper)
++ + v(sel_second) * v(bin1_held) / {vdd} * (vg_slow_a0 + vg_slow_a1 * temper + vg_slow_a2 * temper * temper)
++ + v(sel_second) * (1 - v(bin1_held) / {vdd}) * (vg_leaky_a0 + vg_leaky_a1 * temper + vg_leaky_a2 * temper * temper)
 Rvgrep vgrep_src vgrep 10k
 
 * Calibration clock, 10 MHz, free running, 100 ps from 10 to 90 %. A smooth source carries no
@@ -83,6 +92,11 @@ Xload_q12 q12 0 0 vdd vdd load_q12 sky130_fd_sc_hd__buf_1
 Xload_q13 q13 0 0 vdd vdd load_q13 sky130_fd_sc_hd__buf_1
 Xload_q14 q14 0 0 vdd vdd load_q14 sky130_fd_sc_hd__buf_1
 Xload_q15 q15 0 0 vdd vdd load_q15 sky130_fd_sc_hd__buf_1
+
+* read latches start low, the first bin hold empty
+.ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
++ v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
+.ic v(bin1_held)=0
 
 .control
 set num_threads=1
@@ -125,6 +139,12 @@ while k le n_wakes
     let trdy_first = trdy
   end
   echo "wake: $&k $&tw $&trdy $&rlow $&tws $&twe $&irep $&vb0 $&vb1 $&vpwr"
+
+  * accepted time steps in each step of the calibration, for the run-time profile
+  let n_settle = mean((time ge tw) and (time lt tws)) * length(time)
+  let n_window = mean((time ge tws) and (time lt twe)) * length(time)
+  let n_apply = mean((time ge twe) and (time lt trdy)) * length(time)
+  echo "profile: wake $&k settle $&n_settle window $&n_window decide_apply $&n_apply"
   let k = k + 1
 end
 
@@ -153,6 +173,12 @@ meas tran ivdd_ret avg i(vvdd) from=$&t_ret_start to=$&t_ret_end
 let ical = -(ivdd_cal + ivdda_cal)
 let iret = -ivdd_ret
 echo "current: $&ical $&iret"
+
+* accepted time steps over the first accesses, in retention and in all
+let n_access = mean((time ge trdy_first) and (time lt t_ret_start)) * length(time)
+let n_retention = mean((time ge t_ret_start) and (time lt t_ret_end)) * length(time)
+let n_total = length(time)
+echo "profile: first accesses $&n_access retention $&n_retention total $&n_total"
 .endc
 
 .end

@@ -15,11 +15,4 @@ XHI rep3 ref1 cmp_en cmp_clr hi vdd vss cmp
 XDR rep3 rep3 cmp_en cmp_clr dum_r vdd vss cmp
 XDF ref3 ref3 cmp_en cmp_clr dum_f vdd vss cmp
 
-* routing estimates, the 3C nodes reach three units and three load sets
-CW1 rep1 vss 8f
-CW1F ref1 vss 8f
-CW3 rep3 vss 20f
-CW3F ref3 vss 20f
-CWR rep vss 10f
-
 .ends

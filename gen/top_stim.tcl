@@ -4,7 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas top.tcl]
 
-# a PWL waveform from {time_ns level} steps, each with a 100 ps edge
+# a PWL waveform from {time_ns level} steps, each with the bench's edge
 proc pwl {steps} {
     set points [list 0 [lindex $steps 0 1]]
     set level [lindex $steps 0 1]
@@ -67,9 +67,10 @@ foreach wake $wakes {
     lappend steps(we) [list [expr {$edge_ns - $half}] 0]
 }
 
-# replica gate selection, changed in retention before the second and third wakes
+# The first bin is held from the first clk edge of the first wake to the end of its accesses,
+# and the second die replaces the typical one in retention, 200 ns before the second wake.
+set first [lindex $wakes 0]
 set second [dict get [lindex $wakes 1] wake_ns]
-set third [dict get [lindex $wakes 2] wake_ns]
 lassign [top::retention_window] ret_start ret_end
 
 set out [open [file join $root benches top_stim.inc] w]
@@ -82,9 +83,24 @@ puts $out ".csparam n_wakes=[llength $wakes]"
 puts $out ".csparam n_edges=$edges"
 puts $out ".csparam sample_delay=[format %.4fn $top::sample_ns]"
 puts $out ""
-puts $out "* replica gate selection, 0 or 1 V"
-puts $out "Vs_sel_slow sel_slow 0 pwl(0 0 [format %.1fn [expr {$second - 200}]] 0 [format %.1fn [expr {$second - 180}]] 1\n+ [format %.1fn [expr {$third - 200}]] 1 [format %.1fn [expr {$third - 180}]] 0)"
-puts $out "Vs_sel_leaky sel_leaky 0 pwl(0 0 [format %.1fn [expr {$third - 200}]] 0 [format %.1fn [expr {$third - 180}]] 1)"
+puts $out "* first bin hold and second die selection, 0 or 1 V"
+puts $out "Vs_hold_bin hold_bin 0 pwl(0 0 [format %.1fn [dict get $first first_edge_ns]] 0 [format %.1fn [expr {[dict get $first first_edge_ns] + 20}]] 1\n+ [format %.1fn [dict get $first end_ns]] 1 [format %.1fn [expr {[dict get $first end_ns] + 20}]] 0)"
+puts $out "Vs_sel_second sel_second 0 pwl(0 0 [format %.1fn [expr {$second - 200}]] 0 [format %.1fn [expr {$second - 180}]] 1)"
+puts $out ""
+puts $out "* array in the inverse checkerboard"
+set row 0
+foreach word [top::start_words] {
+    set qs {}
+    set qbs {}
+    for {set bit 0} {$bit < 16} {incr bit} {
+        set one [expr {($word >> $bit) & 1}]
+        lappend qs "v(xdut.xarray.xcell${row}_$bit.q)=[expr {$one ? "{vdd}" : "0"}]"
+        lappend qbs "v(xdut.xarray.xcell${row}_$bit.qb)=[expr {$one ? "0" : "{vdd}"}]"
+    }
+    puts $out ".ic [join [lrange $qs 0 7]]\n+ [join [lrange $qs 8 end]]"
+    puts $out ".ic [join [lrange $qbs 0 7]]\n+ [join [lrange $qbs 8 end]]"
+    incr row
+}
 puts $out ""
 puts $out "* digital pins, 50 Ohm"
 foreach name [list rst_n wake clk ce we a0 a1 a2 a3 {*}[lmap bit [lsearch -all [lrepeat 16 x] x] {string cat d $bit}]] {

@@ -6,13 +6,15 @@ package require Tcl 8.6
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas quadfit.tcl]
 
-# die classes: name and replica current in A
-set dies {typ 100e-9 slow 10e-9 leaky 1e-6}
+# die classes: name, replica current in A and the return it is read at
+set dies {typ 100e-9 Vret slow 1e-9 Vret leaky 10e-6 Vretl}
 set temperatures {-40 -20 0 27 45 65 85}
 
 # The replica drain sits on its mirror diode, because the short replica devices show enough
 # drain-induced barrier lowering to move the crossing by tens of mV. The mirror outputs are
 # held at ground as in reset, and the source returns through 10 kOhm as in every bench.
+# The diode limits the replica to a few uA, so the leaky die's 10 uA is read on a second
+# replica whose drain is held at half the supply.
 set vdd 1.8
 
 if {![info exists ::env(PDK_ROOT)]} {
@@ -41,16 +43,21 @@ puts $deck "Riref iref 0 1G"
 puts $deck "Viota iota 0 0.45"
 puts $deck "XREP rep vgrep vssrep vdd vdd replica"
 puts $deck "XMIR rep iref iota 0 0 0 0 vdd vdd 0 mirror"
+puts $deck "Vrepl repl 0 [expr {$vdd / 2}]"
+puts $deck "Rretl vssrepl retl 10k"
+puts $deck "Vretl retl 0 0"
+puts $deck "XREPL repl vgrep vssrepl vdd vdd replica"
 puts $deck ".control"
 puts $deck "set num_threads=1"
 foreach t $temperatures {
     puts $deck "set temp=$t"
     puts $deck "dc Vgrep 0 0.9 1m"
-    puts $deck "let lg = log10(abs(i(Vret)) + 1e-18)"
-    foreach {name current} $dies {
+    puts $deck "let lg_Vret = log10(abs(i(Vret)) + 1e-18)"
+    puts $deck "let lg_Vretl = log10(abs(i(Vretl)) + 1e-18)"
+    foreach {name current source} $dies {
         set level [expr {log10($current)}]
         puts $deck "let vg_$name = -1"
-        puts $deck "meas dc vg_$name when lg=$level"
+        puts $deck "meas dc vg_$name when lg_$source=$level"
         puts $deck "echo \"VGREP $t $name \$&vg_$name\""
     }
 }
@@ -73,7 +80,7 @@ if {[regexp -nocase -line {^.*(error|fail).*$} $output line]} {
 }
 
 # collect the crossings
-foreach {name current} $dies { set points($name) {} }
+foreach {name current source} $dies { set points($name) {} }
 foreach line [split $output \n] {
     if {[regexp {^VGREP\s+(\S+)\s+(\S+)\s+(\S+)} $line -> t name value]} {
         if {![string is double -strict $value] || $value < 0} {
@@ -85,7 +92,7 @@ foreach line [split $output \n] {
 }
 
 set params {}
-foreach {name current} $dies {
+foreach {name current source} $dies {
     if {[llength $points($name)] != [llength $temperatures]} {
         puts stderr "vgrep: $name has [llength $points($name)] of [llength $temperatures] points"
         exit 1

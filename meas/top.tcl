@@ -8,8 +8,8 @@ namespace eval top {
     variable first_wake_ns 300.0
     variable wake_width_ns 100.0
     variable period_ns     10.0
-    variable edge_ns       0.1
-    variable access_wait_ns 8000.0
+    variable edge_ns       0.3
+    variable access_wait_ns 6800.0
     variable retention_ns  500.0
     variable gap_ns        300.0
     variable tail_ns       100.0
@@ -33,10 +33,11 @@ proc top::inverse {word} {
 
 # One entry for each wake: the die the bench presents and the accesses issued from the first
 # rising clk edge on. The first two edges fall inside the ready synchroniser and must be ignored.
+# The array starts in the inverse checkerboard (.ic), so every write of the first wake flips a
+# held bit. The second die is picked by the deck from the first bin, on the far side of it.
 proc top::wakes {} {
     set first {}
     lappend first [list write 14 [checker 14]] [list write 15 [checker 15]]
-    for {set word 0} {$word < 16} {incr word} { lappend first [list write $word [inverse $word]] }
     for {set word 0} {$word < 16} {incr word} { lappend first [list write $word [checker $word]] }
     for {set word 0} {$word < 16} {incr word} { lappend first [list read $word [checker $word]] }
 
@@ -44,7 +45,12 @@ proc top::wakes {} {
     lappend again [list write 0 [inverse 0]] [list write 1 [inverse 1]]
     for {set word 0} {$word < 16} {incr word} { lappend again [list read $word [checker $word]] }
 
-    list [list typical $first] [list slow $again] [list leaky $again]
+    list [list typical $first] [list far $again]
+}
+
+# Stored word of every row at time zero
+proc top::start_words {} {
+    lmap word [lsearch -all [lrepeat 16 x] x] { inverse $word }
 }
 
 # Absolute times of every wake and access, ns
@@ -246,15 +252,10 @@ proc top::figures {parsed} {
     }
     if {$edge != [llength $samples]} { error "[llength $samples] clk edges sampled for $edge accesses" }
 
-    # all 16 after the first wake; a word counts once for the later wakes, and only if every
-    # later read of it was right
+    # every read of every wake, 16 after each
     set words_ok 0
-    dict for {word good} [lindex $reads 0] { incr words_ok $good }
-    dict for {word good} [lindex $reads 1] {
-        foreach results [lrange $reads 2 end] {
-            if {![dict exists $results $word] || ![dict get $results $word]} { set good 0 }
-        }
-        incr words_ok $good
+    foreach results $reads {
+        dict for {word good} $results { incr words_ok $good }
     }
 
     lassign [dict get $parsed currents] i_cal i_ret

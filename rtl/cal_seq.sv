@@ -8,9 +8,9 @@
 `timescale 1ns / 1ps
 
 module cal_seq #(
-    parameter int N_SETTLE = 15,
+    parameter int N_SETTLE = 10,
     parameter int N_WIN    = 40,
-    parameter int N_BIAS   = 15
+    parameter int N_BIAS   = 10
 ) (
     input  logic       clk_cal,
     input  logic       rst_n,

@@ -18,9 +18,9 @@ proc make_log {args} {
     set vdd 1.8
     set lines [list "bench: $vdd -0.5 0.5"]
     lassign [top::timeline] wakes
-    set default_na {100.0 10.0 1000.0}
-    set default_bin {0 1 2}
-    set level {0.0 0.25 -0.25}
+    set default_na {100.0 3000.0}
+    set default_bin {0 2}
+    set level {0.0 -0.25}
     set k 0
     foreach wake $wakes {
         incr k
@@ -75,8 +75,8 @@ proc figure {text name} {
 test top-1 {a clean run passes every figure} -body {
     set figures [top::figures [top::parse_log [make_log]]]
     list [dict get $figures main_ok] [dict get $figures bin_ok] [dict get $figures words_ok] \
-        [dict get $figures t_ready_us] [dict get $figures bin_1] [dict get $figures bin_2] [dict get $figures bin_3]
-} -result {1 1 32 7.5500 0 1 2}
+        [dict get $figures t_ready_us] [dict get $figures bin_1] [dict get $figures bin_2]
+} -result {1 1 32 7.5500 0 2}
 
 test top-2 {supply currents in microamps} -body {
     set figures [top::figures [top::parse_log [make_log]]]
@@ -84,16 +84,16 @@ test top-2 {supply currents in microamps} -body {
 } -result {19.000 12.000}
 
 test top-3 {the longest wake to ready is reported, whichever wake it is} -body {
-    list [figure [make_log -ready {1 9.1 3 8.2}] t_ready_us] [figure [make_log -ready {1 8.2 3 9.1}] t_ready_us]
+    list [figure [make_log -ready {1 9.1 2 8.2}] t_ready_us] [figure [make_log -ready {1 8.2 2 9.1}] t_ready_us]
 } -result {9.1000 9.1000}
 
-test top-4 {a word lost after the third wake counts against the second sixteen} -body {
-    figure [make_log -bad {3 5 0x0000}] words_ok
+test top-4 {a word lost after the second wake counts against the second sixteen} -body {
+    figure [make_log -bad {2 5 0x0000}] words_ok
 } -result 31
 
-test top-5 {all words lost in the step from forward to reverse bias} -body {
+test top-5 {all words lost in the step to reverse bias} -body {
     set bad {}
-    for {set word 0} {$word < 16} {incr word} { lappend bad 3 $word [top::inverse $word] }
+    for {set word 0} {$word < 16} {incr word} { lappend bad 2 $word [top::inverse $word] }
     set figures [top::figures [top::parse_log [make_log -bad $bad]]]
     list [dict get $figures words_ok] [dict get $figures main_ok]
 } -result {16 0}
@@ -106,13 +106,13 @@ test top-7 {a bit between the thresholds is a wrong word} -body {
     figure [make_log -bad {2 7 mid}] words_ok
 } -result 31
 
-test top-8 {a slow die given the nominal bin fails, with the other wakes right} -body {
+test top-8 {a leaky die given the nominal bin fails, with the other wake right} -body {
     set figures [top::figures [top::parse_log [make_log -bin {2 0} -vpw {2 0.0}]]]
     list [dict get $figures bin_ok_1] [dict get $figures bin_ok_2] [dict get $figures bin_ok] [dict get $figures main_ok]
 } -result {1 0 0 0}
 
 test top-9 {swapped bin pins: a leaky die read as slow} -body {
-    figure [make_log -bin {3 1} -vpw {3 0.25}] bin_ok
+    figure [make_log -bin {2 1} -vpw {2 0.25}] bin_ok
 } -result 0
 
 test top-10 {within 30 % of a threshold either neighbour is accepted} -body {
@@ -128,7 +128,7 @@ test top-11 {the invalid pair is never right} -body {
 } -result 0
 
 test top-12 {a p-well 30 mV off its level fails main_ok alone} -body {
-    set figures [top::figures [top::parse_log [make_log -vpw {2 0.22}]]]
+    set figures [top::figures [top::parse_log [make_log -vpw {2 -0.22}]]]
     list [dict get $figures bin_ok] [dict get $figures vpw_err_mv_2] [dict get $figures main_ok]
 } -result {1 30.00 0}
 
@@ -181,5 +181,21 @@ test top-21 {node listings of the operating point are not figures} -body {
     set text "wake                                         0\nqsample 3\n[make_log]"
     dict get [top::figures [top::parse_log $text]] main_ok
 } -result 1
+
+test top-22 {the array starts in the inverse checkerboard, row by row} -body {
+    set words [top::start_words]
+    list [llength $words] [format %04X [lindex $words 0]] [format %04X [lindex $words 1]] [format %04X [lindex $words 15]]
+} -result {16 AAAA 5555 5555}
+
+test top-23 {every write of the first wake flips the bit it lands on} -body {
+    set flips 0
+    foreach access [lindex [top::wakes] 0 1] {
+        lassign $access op word data
+        if {$op eq "write"} {
+            incr flips [expr {($data ^ [lindex [top::start_words] $word]) == 0xFFFF}]
+        }
+    }
+    set flips
+} -result 18
 
 cleanupTests

@@ -70,3 +70,23 @@ The first complete whole-macro run at tt took 22.7 minutes on one thread (top, t
 ## Post script read the operating-point listing as a wake line
 
 The first whole-macro run with a working sequencer printed no figures, because ngspice lists every node of the operating point and the node named wake matched the deck's own "wake" result lines, which meas/top.tcl then refused as garbled (top, tt). The deck's result lines now start with "wake:", "qsample:", "bench:" and "current:", and tests/top.test holds a case with such a node listing.
+
+## Balanced bitcells in the bias-driver bench
+
+bbd_ac's array load was meant to hold a checkerboard, but every one of its 256 cells sat at q = qb = 0.75 V in the operating point (bbd_ac, tt, with a new check of the rows nearest and farthest from the well contact). The .nodeset lines inside the cell subcircuits are ignored by ngspice, and with the default 100 Newton iterations the operating point fell back to gmin stepping, which drops nodesets as well. The nodesets are now given at top level for every q and qb, and itl1 = 1000 lets Newton converge from them. The cells then start at 1.8 V and 17 nV, and the least phase margin at tt moved from 80.3 to 81.3 deg.
+
+## Interpolation points too close for the hi threshold at ff
+
+With the interpolated search, thr stopped at ff, 85 C, 1.98 V with "interpolation points too close", because the typical die there draws about 290 nA and the point aimed at 300 nA landed 2 % from it. A pair closer than 7 % in current now takes a further point 13 to 15 % beyond the target, and the run finishes in 14 transients (thr, ff, 85 C, 1.98 V).
+
+## Deep n-well too close to the mirror's n-well
+
+The first strapped lmon_core had three Magic errors nwell.7 (deep n-well to n-well under 4.5 um) between the replica's deep n-well and the mirror, which sat 3 um away (signoff run signoff/lmon_core.toml --only drc,lvs,pex). The mirror and the comparator row moved 4.5 um to the right, and both decks report no error.
+
+## Flipped comparators off their row
+
+The first placement took each piece's corner from Magic's selection box, which put the comparators 0.38 um low, and it stepped the row by two widths, so the comparator rails and the cmp_en, cmp_clr, lo and hi drops missed each other and LVS reported those ports without their gates. Every piece now has its origin at its lower-left corner and is placed by that point (a flipped one by its lower-right corner), and LVS matches.
+
+## Replica mirror still settling in the window
+
+On the extracted monitor the replica mirror's gate (rep) rises by 5 mV through the 4 us window at the lo threshold, so the mirror output starts the window 6.6 % above its final current against the 2 % budget (thr, tt, N_SETTLE = 10; 5.4 % with N_SETTLE = 15). The replica current itself is flat to 0.1 % from the start of the window. Two things move rep. The pre-bias holds it at 0.7915 V, 4.5 mV below where the 33 nA replica current settles (0.796 V). When the footer turns on, the replica's common source node, which floats up to 0.22 V while the footer is off, is discharged through the 64 replica devices from rep, and rep dips by another 3.3 mV. From there it recovers with the diode's own time constant of about 1.5 us at 33 nA (transients on the extracted netlist, tt, at the lo trip). The schematic showed 2.0 % at the same point. The effect on the trip currents is part of thr's figure (1.4 % at tt on the lo threshold), far inside the 30 % limit, so N_SETTLE stays at 10 and the budget is recorded as missed.
