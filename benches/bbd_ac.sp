@@ -16,8 +16,11 @@
 * up as a false 5 mV excursion 2.5 us after the edge, so the step runs with Gear integration.
 .option method=gear
 
-* With the default 100 iterations the operating point fell back to gmin stepping, which drops the
-* nodesets and leaves every bitcell balanced at q = qb; 1000 lets Newton converge from them.
+* Every operating point must keep the nodesets' checkerboard. gmin stepping and source stepping
+* both start from a balanced array and leave every bitcell at q = qb, which Newton alone avoided at
+* most but not all corners. The control section turns both off, so that a Newton failure goes on
+* to ngspice's transient operating point from where Newton stopped, and each operating point is
+* checked.
 .option itl1=1000
 
 * supplies, with the OTA vdd branch sensed
@@ -37,10 +40,14 @@ Riref iref 0 1G
 Xmirror rep iref iota vss vss vss vss vss vdd vss mirror
 Viota iota ib 0
 
-* code through kit buffers, FBB until tedge and RBB after it (the DC values serve the operating points)
-Vrbb rbb_drive 0 DC 0 PWL(0 0 {tedge} 0 {tedge+trf} {vdd})
+* Code through kit buffers. The DC sources select the code of each operating point; the step
+* sources are zero at time zero, so that the operating points never see them, and turn FBB
+* into RBB at tedge in the transient.
+Vrbb rbb_level 0 DC 0
+Vrbb_step rbb_drive rbb_level PWL(0 0 {tedge} 0 {tedge+trf} {vdd})
 Vzbb zbb_drive 0 DC 0
-Vfbb fbb_drive 0 DC 0 PWL(0 {vdd} {tedge} {vdd} {tedge+trf} 0)
+Vfbb fbb_level 0 DC 0
+Vfbb_step fbb_drive fbb_level PWL(0 0 {tedge} 0 {tedge+trf} {-vdd})
 Rrbb rbb_drive rbb_in 50
 Rzbb zbb_drive zbb_in 50
 Rfbb fbb_drive fbb_in 50
@@ -183,6 +190,7 @@ Xrow15 vdd vss vdd vss pw3 row_odd
 
 .control
 set num_threads=1
+optran 1 0 0 100n 20u 0
 save v(vpw) v(out) v(pw3) v(vbbref) i(vprobe) i(vsense) i(vref) i(viota)
 + v(xrow0.xc0.q) v(xrow0.xc0.qb) v(xrow0.xc1.q) v(xrow0.xc1.qb)
 + v(xrow15.xc0.q) v(xrow15.xc0.qb) v(xrow15.xc1.q) v(xrow15.xc1.qb)
@@ -218,6 +226,15 @@ end
 op
 let vpw_none_mv = 1000 * v(pw3)
 
+* The AC analyses below solve the same operating points again with the same settings, so the
+* array load is checked once for each code, here and after each op.
+foreach code none
+  if v(xrow0.xc0.qb) - v(xrow0.xc0.q) lt vsup / 2 or v(xrow0.xc1.q) - v(xrow0.xc1.qb) lt vsup / 2 or v(xrow15.xc0.q) - v(xrow15.xc0.qb) lt vsup / 2 or v(xrow15.xc1.qb) - v(xrow15.xc1.q) lt vsup / 2
+    echo "ERROR: the array load lost its checkerboard in the operating point of $code"
+    let missing = missing + 1
+  end
+end
+
 * each code: tap error, supply current, loop gain by Middlebrook double injection
 foreach code rbb zbb fbb
   alter vrbb dc = 0
@@ -226,6 +243,10 @@ foreach code rbb zbb fbb
   alter v$code dc = $&vsup
 
   op
+  if v(xrow0.xc0.qb) - v(xrow0.xc0.q) lt vsup / 2 or v(xrow0.xc1.q) - v(xrow0.xc1.qb) lt vsup / 2 or v(xrow15.xc0.q) - v(xrow15.xc0.qb) lt vsup / 2 or v(xrow15.xc1.qb) - v(xrow15.xc1.q) lt vsup / 2
+    echo "ERROR: the array load lost its checkerboard in the operating point of $code"
+    let missing = missing + 1
+  end
   let tap_err_$code = 1000 * (v(pw3) - (vn + level_$code * (vr - vn)))
   let iq_$code = 1e6 * i(vsense)
   let iota_$code = 1e6 * i(viota)

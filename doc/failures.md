@@ -73,7 +73,7 @@ The first whole-macro run with a working sequencer printed no figures, because n
 
 ## Balanced bitcells in the bias-driver bench
 
-bbd_ac's array load was meant to hold a checkerboard, but every one of its 256 cells sat at q = qb = 0.75 V in the operating point (bbd_ac, tt, with a new check of the rows nearest and farthest from the well contact). The .nodeset lines inside the cell subcircuits are ignored by ngspice, and with the default 100 Newton iterations the operating point fell back to gmin stepping, which drops nodesets as well. The nodesets are now given at top level for every q and qb, and itl1 = 1000 lets Newton converge from them. The cells then start at 1.8 V and 17 nV, and the least phase margin at tt moved from 80.3 to 81.3 deg.
+bbd_ac's array load was meant to hold a checkerboard, but every one of its 256 cells sat at q = qb = 0.75 V in the operating point (bbd_ac, tt, with a new check of the rows nearest and farthest from the well contact). The .nodeset lines inside the cell subcircuits are ignored by ngspice, and with the default 100 Newton iterations the operating point fell back to gmin stepping, which starts from a balanced array and keeps it so. The nodesets are now given at top level for every q and qb and itl1 = 1000, which held the checkerboard at tt. The first CI run of that deck still lost it at 3 of its 20 points (tt, ss and fs at -40 C), and a further check after every operating point showed it lost in some code's operating point at two more (sf at -40 C, 1.98 V and ss at -40 C, 1.62 V) and at the ss crossing with low resistors and capacitors, where gmin stepping had run while the figures were printed as if nothing was wrong. gmin at 1e-15 S with a 1 TOhm shunt on every node fixed some points and not others, because source stepping also starts balanced. The control section now turns gmin and source stepping off (optran 1 0 0 100n 20u 0), so that a Newton failure goes on to ngspice's transient operating point from where Newton stopped, and the code sources are split into a DC part for the operating points and a step part that is zero at time zero. Every operating point at those five corner points and at tt then keeps the checkerboard (bbd_ac, signoff sim at each), and the least phase margin at tt moved from 80.3 deg in the first cut to 81.3 deg.
 
 ## Interpolation points too close for the hi threshold at ff
 
@@ -90,3 +90,17 @@ The first placement took each piece's corner from Magic's selection box, which p
 ## Replica mirror still settling in the window
 
 On the extracted monitor the replica mirror's gate (rep) rises by 5 mV through the 4 us window at the lo threshold, so the mirror output starts the window 6.6 % above its final current against the 2 % budget (thr, tt, N_SETTLE = 10; 5.4 % with N_SETTLE = 15). The replica current itself is flat to 0.1 % from the start of the window. Two things move rep. The pre-bias holds it at 0.7915 V, 4.5 mV below where the 33 nA replica current settles (0.796 V). When the footer turns on, the replica's common source node, which floats up to 0.22 V while the footer is off, is discharged through the 64 replica devices from rep, and rep dips by another 3.3 mV. From there it recovers with the diode's own time constant of about 1.5 us at 33 nA (transients on the extracted netlist, tt, at the lo trip). The schematic showed 2.0 % at the same point. The effect on the trip currents is part of thr's figure (1.4 % at tt on the lo threshold), far inside the 30 % limit, so N_SETTLE stays at 10 and the budget is recorded as missed.
+
+## Whole-macro run still over 7 CPU minutes
+
+The two-wake bench with the array started by .ic, 300 ps edges on clk and data and N_SETTLE = N_BIAS = 10 took 13.5 CPU minutes at ss, -40 C, 1.62 V (79,300 Newton iterations, 11,700 accepted and 4,700 rejected time steps), against the 7 minute budget. Its profile put 5,760 of the accepted steps in the 34 access cycles after the first wake, about 170 a cycle, and 1,350 in each calibration. Three further attempts were timed on the first 7.6 us of the same run, which holds the first wake and its accesses:
+
+| attempt | Newton iterations | accepted / rejected steps | result |
+|---|---|---|---|
+| as above | 48,390 | 7,280 / 2,918 | reference |
+| digital pins as sums of smooth tanh steps, so that no source sets breakpoints | 50,900 | 6,650 / 3,055 | no gain, dropped |
+| itl4 = 25, or trtol = 15 | 48,390 | 7,280 / 2,918 | no change at all, dropped |
+| reltol = 2e-3 | 33,292 | 5,031 / 1,619 | 31 % fewer iterations |
+| reltol = 3e-3 | 28,777 | 4,292 / 1,216 | 41 % fewer iterations, kept |
+
+An abstol of 1e-10 A was tried too and gave the nominal bin to a 21.5 nA die at ss, so it was dropped. With reltol = 3e-3 and the extracted monitor the whole run takes 9.3 CPU minutes at ss, -40 C, 1.62 V (47,100 iterations, 6,940 accepted steps, timed with six other simulations running on the machine). The access cycles still take 3,350 steps after the first wake, and the count of accesses is set by the checkerboard that the specification asks for, so the 7 minute budget is missed and recorded.
