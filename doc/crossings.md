@@ -41,7 +41,10 @@ Every run was made with `signoff sim benches/crossings.toml BENCH --corner POINT
 | snm | fs_hot_low | 410.7 mV under FBB | as above | met |
 | array_rw | ss_cold_low | 48 of 48 words, wordline 1.75 ns from clk, flip 0.25 ns | every word; wordline 1.5 ns; flip 2 ns | words and flip met, wordline missed |
 | array_rw | ff_hot_low | 48 of 48, 1.17 ns, 0.17 ns | as above | met |
-| ARRAY_RW_REST |
+| array_rw | ss_rc_low | 48 of 48, 1.75 ns, 0.25 ns | as above | words and flip met, wordline missed |
+| array_rw | ff_rc_high | 48 of 48, 0.85 ns, 0.10 ns | as above | met |
+| array_rw | sf_cold_low | 48 of 48, 1.57 ns, 0.18 ns | as above | words and flip met, wordline missed |
+| array_rw | fs_hot_low | 48 of 48, 1.32 ns, 0.20 ns | as above | met |
 
 The snm figures here are of one cell without mismatch, so they show that the bias choice and the read margin hold at these points, not the mean less three sigma that the read_snm row judges over 30 samples.
 
@@ -51,6 +54,6 @@ The comparator's kickback (the change of inp - inm from the end of the clear cyc
 
 The mirror settling budget of 2 % is missed at every crossing on the extracted monitor, and most at ff with high passives (11.9 %), where the replica's source node carries the most charge into rep when the footer turns on (see doc/failures.md). The trip currents at that point are within 4.4 % and 0.7 %.
 
-The wordline delay of 1.75 ns at ss, -40 C, 1.62 V was already recorded as a missed block budget in the first cut. Every word still reads back there, at 100 MHz.
+The wordline delay of 1.75 ns at ss, -40 C, 1.62 V was already recorded as a missed block budget in the first cut, and sf at the same end gives 1.57 ns. Every word still reads back at both, at 100 MHz.
 
 These are block budgets, not rows of the specification, and each of the rows that they serve (threshold_low_error, threshold_high_error, words_read_back) holds at the same points. They are listed in signoff/pending so that they are printed with every run.
