@@ -136,3 +136,80 @@ were made with ``signoff sim signoff/sram_abb.toml BENCH`` at the corner given; 
        the third wake.
      - tests/top.test cases top-4 and top-5 (one and sixteen words lost after the third wake
        give 31 and 16).
+
+Second round
+------------
+
+The plan was changed after the first cut: a two-wake whole-macro bench within a CPU budget for a
+CI machine with two cores, the drawn monitor with its own configuration, the logic's current by a
+bench of its own, and faults in both views of the monitor. The changed plan was reviewed again
+against the specification, the locked limits and the first cut's files. Figures are from the
+sign-off run on a clean clone (``.ci/run``) unless a row names another run; "extracted" means
+that lmon_core was simulated as its extracted layout. The rows keep the review's own numbers,
+prefixed R2 to set them apart from the first table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and its result
+   * - R2.12
+     - The listed means cannot bring the whole-macro run to 6 minutes: about 13,300 time steps
+       at 41 ms a step remain, so the sign-off would take about 246 CPU minutes.
+     - high
+     - The array starts in the inverse checkerboard by .ic, clk and data get 300 ps edges, and a
+       profile of one run looks for the rest; the budget is 7 minutes a run and 210 CPU minutes
+       in all, and a miss is recorded.
+     - One run at ss, -40 C, 1.62 V before the sign-off took 13.5 CPU minutes with the bench
+       changes, and 9.3 with reltol = 3e-3 and the extracted monitor (signoff sim, with other
+       simulations running). The profile and the attempts that failed are in
+       doc/failures.md. The 7 minute budget is missed. The whole ``.ci/run`` took
+       @@CI_CPU@@ CPU minutes (@@CI_WALL@@ on 8 cores), @@CI_VERDICT_BUDGET@@.
+   * - R2.13
+     - A goal on the logic's current can never be evaluated, since signoff runs a bench only for
+       the rows that name it.
+     - medium
+     - Two rows of the project's own on seq_power's figures, and goals on the sums.
+     - Not built yet: seq_power comes with the model and the sequencer benches, and is listed
+       in signoff/pending with them.
+   * - R2.14
+     - With lmon_core's layout key a slip in a monitor schematic alone reaches no figure.
+     - medium
+     - The layout fault is a slip in the layout scripts alone, caught by lvs; the monitor's
+       circuit fault is made in both views with a build step that redraws the block.
+     - tests/faults/intcap_unit_on_ref3.patch straps one 3C unit of the replica side to the
+       reference 3C bus; signoff/lmon_core.toml lists it and lvs catches it (@@FAULT_LAYOUT@@).
+       The two-view circuit fault comes with the model (pending).
+   * - R2.15
+     - A trip taken from the zero of the ramp difference leaves out comparator offset and
+       kickback.
+     - medium
+     - thr interpolates the zero from two transients and bisects the comparator's own decision
+       over +-5 % of it, moving the range when the trip lies outside.
+     - thr at every corner and sample on the extracted monitor (@@THR_WORST@@). Against the
+       first cut's 10-step bisection, both with N_SETTLE = 15 on the extracted monitor, the
+       trips are 33.96 and 296.94 nA against 33.97 and 295.56 nA at tt, and 34.58 and 295.73
+       nA against 34.04 and 296.07 nA at ss, -40 C, 1.62 V (signoff sim of both decks, from a
+       configuration outside the project). The search takes 12 to 17 transients against 21. On
+       the extracted monitor the decision lies 4 to 20 % below the interpolated zero on the lo
+       side (doc/crossings.md), so the range moves in most runs; the source of that systematic
+       shift has not been isolated.
+   * - R2.16
+     - bbd_ac biased the OTA from an ideal 2 uA source.
+     - low
+     - The OTA is biased through the monitor's x20 mirror from the 100 nA reference, and
+       bbd_ac prints iota_ua.
+     - bbd_ac at all 20 points: @@IOTA_RANGE@@, least phase margin @@PM_WORST@@.
+   * - R2.17
+     - With two wakes the 0.5 V p-well step with data held runs only where the first bin is FBB
+       or RBB.
+     - medium
+     - Second-wake dies a factor of 100 from typical; bbd_ac checks that the checkerboard cells
+       nearest and farthest from the well contact hold their data across the FBB-to-RBB step.
+     - bias_step_holds_data, a row of the project's own on bbd_ac.held_ok, holds at all 20
+       points (@@HELD@@). In top the second die is leaky after FBB or ZBB and slow after RBB,
+       and its bin was right at every corner (@@TOP_STEPS@@).

@@ -17,36 +17,28 @@ proc lmon::cmp_wire {layer x1 y1 x2 y2 width} {
 }
 
 # Contacts, with the extra metal overlap along h or v
+proc lmon::cmp_along {layer x y long short dir} {
+    if {$dir eq "h"} {
+        cmp_centred $layer $x $y $long $short
+    } else {
+        cmp_centred $layer $x $y $short $long
+    }
+}
+
 proc lmon::cmp_mcon {x y dir} {
     cmp_centred mcon $x $y 0.17 0.17
-    if {$dir eq "h"} {
-        cmp_centred m1 $x $y 0.29 0.23
-    } else {
-        cmp_centred m1 $x $y 0.23 0.29
-    }
+    cmp_along m1 $x $y 0.29 0.23 $dir
 }
 
 proc lmon::cmp_via1 {x y m1dir m2dir} {
     cmp_centred via1 $x $y 0.26 0.26
-    if {$m1dir eq "h"} {
-        cmp_centred m1 $x $y 0.32 0.26
-    } else {
-        cmp_centred m1 $x $y 0.26 0.32
-    }
-    if {$m2dir eq "h"} {
-        cmp_centred m2 $x $y 0.32 0.26
-    } else {
-        cmp_centred m2 $x $y 0.26 0.32
-    }
+    cmp_along m1 $x $y 0.32 0.26 $m1dir
+    cmp_along m2 $x $y 0.32 0.26 $m2dir
 }
 
 proc lmon::cmp_via2 {x y m2dir} {
     cmp_centred via2 $x $y 0.28 0.28
-    if {$m2dir eq "h"} {
-        cmp_centred m2 $x $y 0.37 0.28
-    } else {
-        cmp_centred m2 $x $y 0.28 0.37
-    }
+    cmp_along m2 $x $y 0.37 0.28 $m2dir
     cmp_centred m3 $x $y 0.34 0.34
 }
 

@@ -83,3 +83,15 @@ proc lmon::vertical {layer x y1 y2 {width 0.3}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
+
+# li-to-metal1 contacts round a rectangular ring, one a pitch, from the corners inwards
+proc lmon::ring_contacts {x1 y1 x2 y2 first {pitch 1.0}} {
+    for {set x [expr {$x1 + $first}]} {$x < $x2 - 0.5} {set x [expr {$x + $pitch}]} {
+        mcon $x $y1
+        mcon $x $y2
+    }
+    for {set y [expr {$y1 + $first}]} {$y < $y2 - 0.5} {set y [expr {$y + $pitch}]} {
+        mcon $x1 $y
+        mcon $x2 $y
+    }
+}

@@ -88,14 +88,7 @@ proc lmon::mirror {} {
     foreach x [list $ring_left $ring_right] {
         rect m1 [expr {$x - 0.15}] [expr {$ring_bottom - 0.15}] [expr {$x + 0.15}] $rail_vdd
     }
-    for {set x [expr {$ring_left + 0.7}]} {$x < $ring_right - 0.5} {set x [expr {$x + 1.0}]} {
-        mcon $x $ring_bottom
-        mcon $x $ring_top
-    }
-    for {set y [expr {$ring_bottom + 0.7}]} {$y < $ring_top - 0.5} {set y [expr {$y + 1.0}]} {
-        mcon $ring_left $y
-        mcon $ring_right $y
-    }
+    ring_contacts $ring_left $ring_bottom $ring_right $ring_top 0.7
 
     # column tracks on metal2, joined by metal3 buses above the ring
     set bus {rep 22.4 iref 23.4 rep1 24.4 rep3 25.4 ref1 26.4 ref3 27.4 pbn 28.4}

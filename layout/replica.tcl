@@ -134,14 +134,7 @@ proc lmon::replica {} {
         rect m1 [expr {$x1 - $ring_half}] [expr {$y1 - $ring_half}] \
             [expr {$x2 + $ring_half}] [expr {$y2 + $ring_half}]
     }
-    for {set x [expr {$dn_x1 + 1.0}]} {$x < $dn_x2 - 0.5} {set x [expr {$x + 1.0}]} {
-        mcon $x $dn_y1
-        mcon $x $dn_y2
-    }
-    for {set y [expr {$dn_y1 + 1.0}]} {$y < $dn_y2 - 0.5} {set y [expr {$y + 1.0}]} {
-        mcon $dn_x1 $y
-        mcon $dn_x2 $y
-    }
+    ring_contacts $dn_x1 $dn_y1 $dn_x2 $dn_y2 1.0
 
     # pins on metal2 at the top edge
     set pins [list \
