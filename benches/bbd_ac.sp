@@ -9,7 +9,7 @@
 .param vbbref=0.5 tedge=0.2u trf=100p
 
 * cycles of clk_cal in the apply step, as cal_seq's N_BIAS
-.param n_bias=10
+.param n_bias=11
 .csparam t_apply_end={tedge + n_bias*100n}
 
 * The trapezoidal rule rings on the 0.3 ns well sections once the step grows to 10 ns, which showed

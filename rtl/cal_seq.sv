@@ -10,7 +10,7 @@
 module cal_seq #(
     parameter int N_SETTLE = 10,
     parameter int N_WIN    = 40,
-    parameter int N_BIAS   = 10
+    parameter int N_BIAS   = 11
 ) (
     input  logic       clk_cal,
     input  logic       rst_n,

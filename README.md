@@ -2,7 +2,7 @@
 
 sram_abb is a 16-word by 16-bit retention SRAM macro for SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C) that sorts its own die at every wake. It measures the subthreshold leakage of a replica of its bitcell pull-down devices, decides whether the die is slow, nominal or leaky, and drives the array's p-well to +0.25 V (forward body bias, FBB), 0 V (ZBB) or -0.25 V (reverse body bias, RBB) before the first access. The technique is leakage monitoring for inter-die Vt binning with adaptive body bias, after Mukhopadhyay, Kang, Mahmoodi and Roy, "Reliable and Self-Repairing SRAM in Nano-scale Technologies using Leakage and Delay Monitoring", sections 3.1 and 4.1.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the calibration sequencer is synthesisable SystemVerilog, simulated inside the top deck through ngspice's d_cosim with Icarus. Nothing is drawn yet, so every figure below comes from the schematic.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, and the calibration sequencer is synthesisable SystemVerilog, simulated inside the top deck through ngspice's d_cosim with Icarus. The leakage monitor core (lmon_core: the replica array, the common-centroid mirrors, the integrating capacitors and the four comparators) is drawn in Magic from the kit's device generators and standard cells, and every bench that holds it (thr and the whole macro) simulates its extracted layout. The rest of the macro is simulated as its schematic, with junction areas and estimated wire loads. The datasheet-style results below say which view each figure comes from.
 
 ```
  vgrep --[replica, 64 nfet_01v8]--+                 iref (100 nA sunk by the system)

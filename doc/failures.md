@@ -104,3 +104,11 @@ The two-wake bench with the array started by .ic, 300 ps edges on clk and data a
 | reltol = 3e-3 | 28,777 | 4,292 / 1,216 | 41 % fewer iterations, kept |
 
 An abstol of 1e-10 A was tried too and gave the nominal bin to a 21.5 nA die at ss, so it was dropped. With reltol = 3e-3 and the extracted monitor the whole run takes 9.3 CPU minutes at ss, -40 C, 1.62 V (47,100 iterations, 6,940 accepted steps, timed with six other simulations running on the machine). The access cycles still take 3,350 steps after the first wake, and the count of accesses is set by the checkerboard that the specification asks for, so the 7 minute budget is missed and recorded.
+
+## P-well not settled at the end of a 10-cycle apply step
+
+With N_BIAS = 10 the p-well settled within 5 mV of the RBB level before ready at ss, -40 C, 1.62 V (1.11 mV left) and at ff, 85 C, 1.98 V (0.07 mV), the two points named for the cut, but the sign-off run showed 5.46 mV left at ss, 85 C, 1.62 V, where the FBB-to-RBB step takes 1.012 us to come within 5 mV (bbd_ac, vpw_apply_err_mv, every corner). N_BIAS is now 11, which leaves 2.60 mV at that point and puts wake to ready at about 6.7 us, still inside the 7 us stretch.
+
+## Sign-off over 210 CPU minutes
+
+The first complete run of this sign-off on a clean clone took 254 CPU minutes (user plus system of every child of .ci/run, 34 minutes on 8 cores), against 210. The whole-macro runs took 137 of them (15 runs of 7.4 to 10.8 minutes each with eight running at once), the bias-driver bench and its planted fault about 30 each, the 600 read-margin runs and the 45 threshold runs the rest. Three changes were made against it: the whole-macro bench (see above, from about 20 to about 9 minutes a run), the loop-gain sweeps of bbd_ac at 10 points a decade from 1 Hz instead of 20 from 0.1 Hz, and the planted OTA fault aimed at a phase-margin row at the nominal point alone (bias_driver_phase_margin_typical), so that it reruns one bbd_ac run instead of twenty.
