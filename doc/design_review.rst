@@ -168,7 +168,8 @@ prefixed R2 to set them apart from the first table.
        changes, and 9.3 with reltol = 3e-3 and the extracted monitor (signoff sim, with other
        simulations running). The profile and the attempts that failed are in
        doc/failures.md. The 7 minute budget is missed. The whole ``.ci/run`` took
-       @@CI_CPU@@ CPU minutes (@@CI_WALL@@ on 8 cores), @@CI_VERDICT_BUDGET@@.
+       202 CPU minutes (29.3 minutes on 8 cores), within the 210; the run
+       before it took 254 (doc/failures.md).
    * - R2.13
      - A goal on the logic's current can never be evaluated, since signoff runs a bench only for
        the rows that name it.
@@ -182,7 +183,7 @@ prefixed R2 to set them apart from the first table.
      - The layout fault is a slip in the layout scripts alone, caught by lvs; the monitor's
        circuit fault is made in both views with a build step that redraws the block.
      - tests/faults/intcap_unit_on_ref3.patch straps one 3C unit of the replica side to the
-       reference 3C bus; signoff/lmon_core.toml lists it and lvs catches it (@@FAULT_LAYOUT@@).
+       reference 3C bus; signoff/lmon_core.toml lists it and lvs catches it (faults check passed).
        The two-view circuit fault comes with the model (pending).
    * - R2.15
      - A trip taken from the zero of the ramp difference leaves out comparator offset and
@@ -190,7 +191,9 @@ prefixed R2 to set them apart from the first table.
      - medium
      - thr interpolates the zero from two transients and bisects the comparator's own decision
        over +-5 % of it, moving the range when the trip lies outside.
-     - thr at every corner and sample on the extracted monitor (@@THR_WORST@@). Against the
+     - thr at every corner and sample on the extracted monitor (worst 4.10 % on the lo threshold at tt, -40 C,
+       1.62 V, 2.27 % on the hi one at ss, 85 C, 1.98 V, 8.36 % and 3.92 % over the 30
+       samples). Against the
        first cut's 10-step bisection, both with N_SETTLE = 15 on the extracted monitor, the
        trips are 33.96 and 296.94 nA against 33.97 and 295.56 nA at tt, and 34.58 and 295.73
        nA against 34.04 and 296.07 nA at ss, -40 C, 1.62 V (signoff sim of both decks, from a
@@ -203,7 +206,10 @@ prefixed R2 to set them apart from the first table.
      - low
      - The OTA is biased through the monitor's x20 mirror from the 100 nA reference, and
        bbd_ac prints iota_ua.
-     - bbd_ac at all 20 points: @@IOTA_RANGE@@, least phase margin @@PM_WORST@@.
+     - bbd_ac at all 20 points: iota_ua 2.01 to 2.33 uA, least phase margin 74.7 deg at ff, 85 C, 1.62 V (81.3 deg at tt,
+       27 C, 1.8 V). The held cells are now checked after every operating point as well; the
+       checks found the array balanced at several points and led to the repair in
+       doc/failures.md.
    * - R2.17
      - With two wakes the 0.5 V p-well step with data held runs only where the first bin is FBB
        or RBB.
@@ -211,5 +217,7 @@ prefixed R2 to set them apart from the first table.
      - Second-wake dies a factor of 100 from typical; bbd_ac checks that the checkerboard cells
        nearest and farthest from the well contact hold their data across the FBB-to-RBB step.
      - bias_step_holds_data, a row of the project's own on bbd_ac.held_ok, holds at all 20
-       points (@@HELD@@). In top the second die is leaky after FBB or ZBB and slow after RBB,
-       and its bin was right at every corner (@@TOP_STEPS@@).
+       points (every point, after the repair of its operating points). In top the second die is leaky after FBB or ZBB and slow after RBB,
+       and its bin was right at every corner (0.5 V steps at ss, -40 C, 1.62 V and fs from
+       FBB to RBB and at ff, -40 C, 1.98 V and sf from RBB to FBB; 0.25 V steps at the other
+       eleven points).

@@ -29,10 +29,10 @@ Every run was made with `signoff sim benches/crossings.toml BENCH --corner POINT
 | thr | ff_hot_low | 33.72 nA (1.2 %), 300.2 nA (0.08 %); settling 6.5 % | as above | thresholds met, settling missed |
 | thr | ss_rc_low | 34.91 nA (4.7 %), 297.5 nA (0.8 %); settling 2.7 % | as above | thresholds met, settling missed |
 | thr | ff_rc_high | 31.87 nA (4.4 %), 302.0 nA (0.7 %); settling 11.9 % | as above | thresholds met, settling missed |
-| bbd_ac | ss_cold_low | phase margin 90.7 deg, tap error 2.0 mV | 60 deg, 5 mV | met |
-| bbd_ac | ff_hot_low | 74.7 deg, 3.2 mV | as above | met |
-| bbd_ac | ss_rc_low | SS_RC_LOW_BBD | as above | SS_RC_LOW_RESULT |
-| bbd_ac | ff_rc_high | 86.3 deg, 2.7 mV | as above | met |
+| bbd_ac | ss_cold_low | phase margin 90.7 deg, tap error 2.0 mV, checkerboard held, p-well 1.1 mV from its level after 10 cycles | 60 deg, 5 mV, held, 5 mV | met |
+| bbd_ac | ff_hot_low | 74.7 deg, 3.2 mV, held, 0.07 mV | as above | met |
+| bbd_ac | ss_rc_low | 82.2 deg, 2.7 mV, held, 0.01 mV | as above | met after a bench repair (below) |
+| bbd_ac | ff_rc_high | 86.3 deg, 2.7 mV, held, 3.6 mV | as above | met |
 | snm | ss_cold_low | 405.5 mV under FBB, one cell without mismatch | 120 mV at mean less 3 sigma | met |
 | snm | ff_hot_low | 348.5 mV under ZBB | as above | met |
 | snm | ss_rc_low | 405.5 mV under FBB | as above | met |
@@ -53,6 +53,8 @@ The snm figures here are of one cell without mismatch, so they show that the bia
 The comparator's kickback (the change of inp - inm from the end of the clear cycle to the decision, at 2 mV overdrive) already exceeded its 1 % budget at ss, -40 C, 1.62 V in the first cut (2.2 mV at 0.1 V common mode), and reaches 5.3 mV at ff with high passives. It is part of what thr measures, since thr bisects the comparator's own decision on the loaded integrating nodes: at the same point both thresholds trip within 4.4 %.
 
 The mirror settling budget of 2 % is missed at every crossing on the extracted monitor, and most at ff with high passives (11.9 %), where the replica's source node carries the most charge into rep when the footer turns on (see doc/failures.md). The trip currents at that point are within 4.4 % and 0.7 %.
+
+At ss_rc_low the first run of bbd_ac stopped because its array load had lost the checkerboard in the operating point. That was the bench, not the driver: gmin stepping starts from a balanced array. The bench now turns gmin and source stepping off in favour of ngspice's transient operating point and checks the cells after every operating point (doc/failures.md). The four bbd_ac rows above are from that bench, with the apply step at 10 cycles as at the time of the runs.
 
 The wordline delay of 1.75 ns at ss, -40 C, 1.62 V was already recorded as a missed block budget in the first cut, and sf at the same end gives 1.57 ns. Every word still reads back at both, at 100 MHz.
 

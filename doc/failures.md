@@ -111,4 +111,4 @@ With N_BIAS = 10 the p-well settled within 5 mV of the RBB level before ready at
 
 ## Sign-off over 210 CPU minutes
 
-The first complete run of this sign-off on a clean clone took 254 CPU minutes (user plus system of every child of .ci/run, 34 minutes on 8 cores), against 210. The whole-macro runs took 137 of them (15 runs of 7.4 to 10.8 minutes each with eight running at once), the bias-driver bench and its planted fault about 30 each, the 600 read-margin runs and the 45 threshold runs the rest. Three changes were made against it: the whole-macro bench (see above, from about 20 to about 9 minutes a run), the loop-gain sweeps of bbd_ac at 10 points a decade from 1 Hz instead of 20 from 0.1 Hz, and the planted OTA fault aimed at a phase-margin row at the nominal point alone (bias_driver_phase_margin_typical), so that it reruns one bbd_ac run instead of twenty.
+The first complete run of this sign-off on a clean clone took 254 CPU minutes (user plus system of every child of .ci/run, 34 minutes on 8 cores), against 210. The whole-macro runs took 137 of them (15 runs of 7.4 to 10.8 minutes each with eight running at once), and the other 117 went to the threshold, bias-driver and read-margin runs, the planted fault, which reran all twenty bias-driver points, and the layout checks. Two changes had been made before that run (the whole-macro bench, from about 20 to about 9 minutes a run, and the loop-gain sweeps of bbd_ac at 10 points a decade from 1 Hz instead of 20 from 0.1 Hz). One more followed it: the planted OTA fault now aims at a phase-margin row at the nominal point alone (bias_driver_phase_margin_typical), so that it reruns one bbd_ac run instead of twenty. The next run on a clean clone took 202 CPU minutes (29.3 minutes on 8 cores), within the budget.
