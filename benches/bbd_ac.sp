@@ -325,8 +325,6 @@ let vpw_apply_err_mv = 1000 * abs(vpw_apply - final)
 
 * Held data, rows nearest (0) and farthest (15) from the well contact: each checked cell
 * must hold its checkerboard value by half the supply, before the step and at the end.
-let held_start = 1
-let held_end = 1
 let last = length(v(pw3)) - 1
 let margin_near0 = v(xrow0.xc0.qb) - v(xrow0.xc0.q)
 let margin_near1 = v(xrow0.xc1.q) - v(xrow0.xc1.qb)

@@ -72,9 +72,6 @@ let t_diff = t_clear - 5e-9
 let t_decide = t_stop - 60e-9
 
 * every result is made before the first analysis, so that every plot shares it
-let ntran = 0
-let failed = 0
-let settle_err = 0
 let d_first = 0
 let i_first = 0
 let r1 = 0
@@ -147,7 +144,6 @@ let targets[1] = 300e-9
 * current, so two transients place it; the bisection of the comparator's own decision over
 * +-5 % of that current then keeps offset and kickback in the figure.
 let ntran = 0
-let failed = 0
 let trips = vector(2)
 let centre = vector(2)
 let settle_err = 100
