@@ -1,5 +1,5 @@
-// Calibration sequencer of the leakage monitor. Each rising edge of wake toggles an asynchronous
-// request flop, which pulls ready low at once and opens a kit clock gate on clk_cal. The sequencer
+// Calibration sequencer of the leakage monitor. Each rising edge of wake steps an asynchronous
+// request count, which pulls ready low at once and opens a kit clock gate on clk_cal. The sequencer
 // then enables the replica, releases the integrators for a fixed window, clears and strobes the two
 // comparators, turns their pair into a bias code and raises ready once the p-well has had N_BIAS
 // cycles to settle; the clock gate closes again when nothing is pending. A wake during a calibration
@@ -40,18 +40,20 @@ module cal_seq #(
 
     state_t     state, state_next;
     logic [5:0] count, count_next;
-    logic       request, acknowledge;
-    logic       request_meta, request_sync;
+    logic [1:0] request, acknowledge;
+    logic [1:0] request_meta, request_sync;
     logic       ready_q;
     logic       gate_enable, gclk;
 
-    // wake request, toggled by every rising edge
+    // Wake edges are counted in a two-bit Gray code rather than toggled, because two wakes within
+    // one cycle of clk_cal would cancel a toggle and no calibration would run. One bit changes at
+    // each edge, so the synchroniser always sees a valid count.
     always_ff @(posedge wake or negedge rst_n)
-        if (!rst_n) request <= 1'b0;
-        else        request <= ~request;
+        if (!rst_n) request <= 2'b00;
+        else        request <= {request[0], ~request[1]};
 
     // clock gate
-    assign gate_enable = (request ^ acknowledge) | (state != IDLE);
+    assign gate_enable = (request != acknowledge) | (state != IDLE);
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK (clk_cal),
@@ -62,8 +64,8 @@ module cal_seq #(
     // request synchroniser
     always_ff @(posedge gclk or negedge rst_n)
         if (!rst_n) begin
-            request_meta <= 1'b0;
-            request_sync <= 1'b0;
+            request_meta <= 2'b00;
+            request_sync <= 2'b00;
         end else begin
             request_meta <= request;
             request_sync <= request_meta;
@@ -71,7 +73,7 @@ module cal_seq #(
 
     // Ready falls with the request itself, before any clock edge. The acknowledge lags the
     // clearing of ready_q by one cycle (state ACK), so the AND below cannot pulse high.
-    assign ready = ready_q & ~(request ^ acknowledge);
+    assign ready = ready_q & (request == acknowledge);
 
     // next state
     always_comb begin
@@ -98,7 +100,7 @@ module cal_seq #(
         if (!rst_n) begin
             state       <= IDLE;
             count       <= '0;
-            acknowledge <= 1'b0;
+            acknowledge <= 2'b00;
             ready_q     <= 1'b0;
             en_rep      <= 1'b0;
             int_rst     <= 1'b1;

@@ -112,3 +112,6 @@ With N_BIAS = 10 the p-well settled within 5 mV of the RBB level before ready at
 ## Sign-off over 210 CPU minutes
 
 The first complete run of this sign-off on a clean clone took 254 CPU minutes (user plus system of every child of .ci/run, 34 minutes on 8 cores), against 210. The whole-macro runs took 137 of them (15 runs of 7.4 to 10.8 minutes each with eight running at once), and the other 117 went to the threshold, bias-driver and read-margin runs, the planted fault, which reran all twenty bias-driver points, and the layout checks. Two changes had been made before that run (the whole-macro bench, from about 20 to about 9 minutes a run, and the loop-gain sweeps of bbd_ac at 10 points a decade from 1 Hz instead of 20 from 0.1 Hz). One more followed it: the planted OTA fault now aims at a phase-margin row at the nominal point alone (bias_driver_phase_margin_typical), so that it reruns one bbd_ac run instead of twenty. The next run on a clean clone took 202 CPU minutes (29.3 minutes on 8 cores), within the budget.
+
+## Two wakes within one clock cycle were lost
+The sequencer's testbench (seq_tb) found that two rising edges of wake within one cycle of clk_cal (15 to 50 ns apart) left no request: the wake flop toggled twice before the synchroniser sampled it, no calibration ran, and ready went high again on the old code. Right after reset ready stayed low with the clock gate closed. A second wake after the first synchroniser edge made ready pulse high while a calibration was pending, and left the synchroniser a stale value, so the next calibration ran one or two cycles short. Wake edges are now counted in a two-bit Gray code, with the synchroniser, the acknowledge and the ready gate two bits wide, and seq_tb counts no failure (seq_tb, 88,946 checks).
