@@ -1,0 +1,3 @@
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
+set_timing_derate -cell_delay -late 1.0200 [get_cells {clock_gate}]

@@ -1,0 +1,5 @@
+create_clock -name clk_cal -period 100.0000 [get_ports {clk_cal}]
+set_timing_derate -net_delay -late 1.0500
+set_timing_derate -cell_delay -early 0.9700
+set_timing_derate -net_delay -early 0.9500
+set_timing_derate -cell_delay -late 1.0500
