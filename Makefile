@@ -8,7 +8,7 @@ CORNER      ?= tt
 BENCH       ?= top
 PIECES      := replica mirror intcap cmp lmon_core
 
-.PHONY: all rtl layout png stim vgrep check test top sim crossings clean
+.PHONY: all rtl layout png plots stim vgrep check test top sim crossings clean
 
 all: rtl layout
 
@@ -33,6 +33,29 @@ $(PIECES:%=build/layout/%.gds) &: $(wildcard layout/*.tcl)
 # picture of the drawn monitor for the docs
 png: layout
 	klayout -zz -r gen/lmon_core_png.py -rd gds=build/layout/lmon_core.gds -rd png=doc/lmon_core.png
+
+# Datasheet plots: a wake at tt, the trip currents against temperature at tt, ss and ff,
+# and the bin map of the Monte Carlo sweep (make sweep first). matplotlib goes in a venv.
+PLOTENV := build/plotenv
+THR_TEMPS := -40,27,85
+
+$(PLOTENV)/bin/python:
+	python3 -m venv $(PLOTENV)
+	$(PLOTENV)/bin/pip install --quiet matplotlib
+
+plots: rtl layout png $(PLOTENV)/bin/python
+	test -s build/sweep/dies.csv || { echo "plots: no build/sweep/dies.csv, run make sweep first"; exit 1; }
+	rm -rf build/plots
+	mkdir -p build/plots
+	signoff sim $(CONFIG) top --corner tt --at temp=27 --at vdd=1.8 --samples 0 > build/plots/top.log
+	cp build/signoff/sram_abb.sim.top/spec/top/*/wake.txt build/plots/wake_tt.txt
+	for corner in tt ss ff; do \
+	    signoff sim $(CONFIG) thr --corner $$corner --at temp=$(THR_TEMPS) --samples 0 > build/plots/thr_$$corner.log || exit 1; \
+	    for run in build/signoff/sram_abb.sim.thr/spec/thr/*; do \
+	        cp $$run/run.log build/plots/thr_$${corner}_$$(basename $$run).log; \
+	    done; \
+	done
+	$(PLOTENV)/bin/python gen/plots.py build/plots build/sweep/dies.csv doc
 
 # generated bench includes
 stim:
@@ -76,3 +99,9 @@ crossings: rtl layout
 
 clean:
 	rm -rf build
+
+# Monte Carlo sweep of 10,000 dies through the model, outside CI: fits at tt and its ends, die
+# spread from ss and ff, mismatch decks; results in build/sweep/dies.csv and doc/sweep.md
+.PHONY: sweep
+sweep: rtl layout
+	tclsh model/sweep.tcl

@@ -103,6 +103,7 @@ set num_threads=1
 save v(wake) v(ready) v(clk) v(bin0) v(bin1) v(xdut.vpw) v(xdut.int_rst) v(xdut.cmp_en)
 + i(vvdd) i(vvdda) i(vssrep)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xdut.xmon.rep1) v(xdut.xmon.rep3) v(xdut.xmon.ref3) v(xdut.xmon.ref1)
 tran 10n $&t_stop
 rusage all
 
@@ -179,6 +180,10 @@ let n_access = mean((time ge trdy_first) and (time lt t_ret_start)) * length(tim
 let n_retention = mean((time ge t_ret_start) and (time lt t_ret_end)) * length(time)
 let n_total = length(time)
 echo "profile: first accesses $&n_access retention $&n_retention total $&n_total"
+
+* wake waveforms for the datasheet plot (gen/plots.py)
+set wr_singlescale
+wrdata wake.txt v(wake) v(ready) v(xdut.vpw) v(xdut.xmon.rep1) v(xdut.xmon.rep3) v(xdut.xmon.ref3) v(xdut.xmon.ref1)
 .endc
 
 .end

@@ -37,7 +37,9 @@ Xflopd15 ck d15 vss vss vdd vdd dq15 sky130_fd_sc_hd__dfxtp_1
 
 * address settle delay
 * ckd must rise after the flops and the predecoder have settled, else a wrong wordline glitches.
-Xdlyck ck vss vss vdd vdd ckd sky130_fd_sc_hd__clkdlybuf4s50_1
+* The s25 cell is just long enough: array_rw reads every word back at all six crossings with it,
+* and the s50 cell put the wordline 1.75 ns after clk at ss, -40 C, 1.62 V.
+Xdlyck ck vss vss vdd vdd ckd sky130_fd_sc_hd__clkdlybuf4s25_1
 
 * precharge off from clk rise until ckd falls
 Xpre ck ckd vss vss vdd vdd pre_b sky130_fd_sc_hd__or2_4

@@ -39,12 +39,12 @@ Every run was made with `signoff sim benches/crossings.toml BENCH --corner POINT
 | snm | ff_rc_high | 384.7 mV under ZBB | as above | met |
 | snm | sf_cold_low | 347.9 mV under RBB | as above | met |
 | snm | fs_hot_low | 410.7 mV under FBB | as above | met |
-| array_rw | ss_cold_low | 48 of 48 words, wordline 1.75 ns from clk, flip 0.25 ns | every word; wordline 1.5 ns; flip 2 ns | words and flip met, wordline missed |
-| array_rw | ff_hot_low | 48 of 48, 1.17 ns, 0.17 ns | as above | met |
-| array_rw | ss_rc_low | 48 of 48, 1.75 ns, 0.25 ns | as above | words and flip met, wordline missed |
-| array_rw | ff_rc_high | 48 of 48, 0.85 ns, 0.10 ns | as above | met |
-| array_rw | sf_cold_low | 48 of 48, 1.57 ns, 0.18 ns | as above | words and flip met, wordline missed |
-| array_rw | fs_hot_low | 48 of 48, 1.32 ns, 0.20 ns | as above | met |
+| array_rw | ss_cold_low | 48 of 48 words, wordline 1.48 ns from clk, flip 0.26 ns | every word; wordline 1.5 ns; flip 2 ns | met |
+| array_rw | ff_hot_low | 48 of 48, 0.92 ns, 0.15 ns | as above | met |
+| array_rw | ss_rc_low | 48 of 48, 1.48 ns, 0.26 ns | as above | met |
+| array_rw | ff_rc_high | 48 of 48, 0.70 ns, 0.10 ns | as above | met |
+| array_rw | sf_cold_low | 48 of 48, 1.24 ns, 0.19 ns | as above | met |
+| array_rw | fs_hot_low | 48 of 48, 1.06 ns, 0.20 ns | as above | met |
 
 The snm figures here are of one cell without mismatch, so they show that the bias choice and the read margin hold at these points, not the mean less three sigma that the read_snm row judges over 30 samples.
 
@@ -56,6 +56,6 @@ The mirror settling budget of 2 % is missed at every crossing on the extracted m
 
 At ss_rc_low the first run of bbd_ac stopped because its array load had lost the checkerboard in the operating point. That was the bench, not the driver: gmin stepping starts from a balanced array. The bench now turns gmin and source stepping off in favour of ngspice's transient operating point and checks the cells after every operating point (doc/failures.md). The four bbd_ac rows above are from that bench, with the apply step at 10 cycles as at the time of the runs.
 
-The wordline delay of 1.75 ns at ss, -40 C, 1.62 V was already recorded as a missed block budget in the first cut, and sf at the same end gives 1.57 ns. Every word still reads back at both, at 100 MHz.
+The array_rw rows above are from the runs with the shorter address settle delay in ctrl (clkdlybuf4s25_1). With the first cut's clkdlybuf4s50_1 the wordline came 1.75 ns after clk at ss, -40 C, 1.62 V and 1.57 ns at sf, against the 1.5 ns budget (doc/failures.md).
 
-These are block budgets, not rows of the specification, and each of the rows that they serve (threshold_low_error, threshold_high_error, words_read_back) holds at the same points. They are listed in signoff/pending so that they are printed with every run.
+These are block budgets, not rows of the specification, and each of the rows that they serve (threshold_low_error, threshold_high_error) holds at the same points. They are listed in signoff/pending so that they are printed with every run.

@@ -115,3 +115,37 @@ The first complete run of this sign-off on a clean clone took 254 CPU minutes (u
 
 ## Two wakes within one clock cycle were lost
 The sequencer's testbench (seq_tb) found that two rising edges of wake within one cycle of clk_cal (15 to 50 ns apart) left no request: the wake flop toggled twice before the synchroniser sampled it, no calibration ran, and ready went high again on the old code. Right after reset ready stayed low with the clock gate closed. A second wake after the first synchroniser edge made ready pulse high while a calibration was pending, and left the synchroniser a stale value, so the next calibration ran one or two cycles short. Wake edges are now counted in a two-bit Gray code, with the synchroniser, the acknowledge and the ready gate two bits wide, and seq_tb counts no failure (seq_tb, 88,946 checks).
+
+## Comparator kickback above 1 % of the lo swing
+The kickback budget (inp - inm moving by at most 1 % of the lo swing, about 1.5 mV, between the end of the clear cycle and the decision) is missed at every crossing, worst at ff, 85 C, 1.98 V with res and cap high (5.35 mV at 0.1 V common mode, cmp bench). The current-limited tail that is turned on in the clear cycle (above) was the first attempt. Two more were simulated on the cmp schematic at the same crossing and not kept:
+
+| attempt | worst kickback | result |
+|---|---|---|
+| current-limited tail, on from the clear cycle (the design) | 5.35 mV | kept |
+| input pair halved to w=12 l=3 (half the gate-drain coupling, 1.8 mV offset sigma) | 4.85 mV | missed, dropped |
+| cross-coupled neutralising devices, w=12 l=0.35 with drain and source on the opposite pair node | 4.39 mV | missed, dropped |
+
+The rest of the kickback comes from the regeneration on the winning side and lands at 0.1 V common mode, where the input pair is deepest in inversion. It is part of what thr measures, because thr bisects the comparator's own decision on the loaded integrating nodes, and both thresholds trip within 4.4 % at that crossing. The budget stays listed as missed in signoff/pending.
+
+## Replica mirror settling against N_SETTLE
+After the analysis above, the settle step was lengthened on the extracted monitor (thr at tt, settle_err_pct, the mirror output at the start of the window against its final current):
+
+| N_SETTLE | settle error | lo error |
+|---|---|---|
+| 10 (the design) | 6.6 % | 1.4 % |
+| 15 | 5.4 % | |
+| 20 | 4.6 % | 1.7 % |
+| 30 | 3.3 % | 2.6 % |
+
+Even 30 cycles, which would put wake to ready at 8.7 us past the 7 us stretch, leave the mirror above its 2 % budget, and the trip error does not improve with it. The slow part is the recovery of the replica diode from the footer's turn-on dip with a time constant of about 1.5 us at 33 nA. N_SETTLE stays at 10 and the budget stays listed as missed.
+
+## Wordline later than 1.5 ns after clk
+With the first cut's address settle delay (clkdlybuf4s50_1 ahead of the wordline enable) the wordline came 1.75 ns after clk at ss, -40 C, 1.62 V against its 1.5 ns budget (array_rw, ss_cold_low). Three changes were run at that crossing:
+
+| attempt | wordline from clk | result |
+|---|---|---|
+| word gates nand3_2 and drivers inv_4 | 1.84 ns | later, because wlen and the predecode lines then carry twice the gate load; dropped |
+| drivers inv_4 alone | 1.74 ns | no gain; dropped |
+| address settle delay clkdlybuf4s25_1 | 1.48 ns | kept |
+
+The settle delay must still outlast the address flops and the predecoder, or a wrong wordline glitches and flips a held bit of the row that was last selected. The checkerboard puts the inverse data in each next word, so array_rw would read such a flip back. With the shorter delay it reads all 48 words at all six crossings, and the wordline comes within 1.48 ns at ss, -40 C, 1.62 V with and without high passives (doc/crossings.md).
