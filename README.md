@@ -71,7 +71,7 @@ lmon_core is drawn by layout/lmon_core.tcl, which sources one Magic script for e
 | intcap | 30 MIM units of 19.85 by 19.85 um in three rows: the eight active units (C, 3C, 3C, C) in the middle row, each with its own identical top-plate strap, and 22 dummies round them; the eight reset switches in a row below |
 | cmp | one StrongARM with its SR latch and the kit's cells; placed four times (the lo and hi comparators and the two dummies) with the right pair mirrored about the block's centre line |
 
-`signoff run signoff/lmon_core.toml` checks the block and each piece with the kit's KLayout deck and Magic's full rules, matches each against its schematic, extracts it and holds the IREF/3 threshold of the extracted block to the specification at tt, ss and ff. Two planted faults guard it. The intcap fault (tests/faults/intcap_unit_on_ref3.patch, one 3C unit strapped to the other side's bus in the layout alone) is caught by lvs. The mirror fault (tests/faults/mirror_rep1_unit_dummy.patch) is a slip made in both views: one of the three rep->C units is entered as a 3C dummy drain in the common-centroid plan of layout/mirror.tcl and in cells/mirror.spice, so LVS still matches. Its build step redraws the block, and the extracted IREF/3 trip moves to 53.1 nA at tt (59.2 % off, 54.6 % at the best corner), which fails threshold_low_error. The same slip made in the mirror schematic of the model bench moved the model's lo trip from 33.96 to 50.94 nA at tt, because the model's four mirror gains are fitted from the simulated mirror (gain_rep1 0.671).
+`signoff run signoff/lmon_core.toml` checks the block and each piece with the kit's KLayout deck and Magic's full rules, matches each against its schematic, extracts it and holds the IREF/3 threshold of the extracted block to the specification at tt, ss and ff. Two planted faults guard it. The intcap fault (tests/faults/intcap_unit_on_ref3.patch, one 3C unit strapped to the other side's bus in the layout alone) is caught by lvs. The mirror fault (tests/faults/mirror_rep1_unit_dummy.patch) is a slip made in both views: one of the three rep->C units is entered as a 3C dummy drain in the common-centroid plan of layout/mirror.tcl and in cells/mirror.spice, so LVS still matches. Its build step redraws the block, and the extracted IREF/3 trip moves to 53.1 nA at tt (59.2 % off, 54.6 % at the best corner), which fails threshold_low_error. With the patch applied to a copy of the project and the block redrawn, the model bench at tt moved the model's lo trip from 33.96 to 50.86 nA and the transistors' from 33.79 to 53.73 nA (5.3 % apart), because the model's four mirror gains are fitted from the simulated mirror (gain_rep1 fell to 0.671).
 
 ## Ports
 
