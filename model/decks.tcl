@@ -278,6 +278,27 @@ Ren en_src en_in 50
     return $text
 }
 
+# The core with its integrating nodes as ports, its comparator outputs on kit buffers and its
+# OTA bias output into a diode
+proc lmondecks::core_instance {} {
+    return "XDUT n_rep1 n_rep3 n_ref3 n_ref1 vgrep vssrep iref en_rep int_rst cmp_clr cmp_en lo hi iota vdd 0 lmon_core_nodes
+XLLO lo 0 0 vdd vdd lo_buf sky130_fd_sc_hd__buf_2
+XLHI hi 0 0 vdd vdd hi_buf sky130_fd_sc_hd__buf_2
+Viota iota iota_d 0
+XOTA iota_d iota_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+"
+}
+
+# Latches of the four comparators start cleared. An extracted core is flat, so its inner nodes
+# join with an underscore.
+proc lmondecks::cleared_latches {flat} {
+    set separator [expr {$flat ? "_" : "."}]
+    set text "\n* latches start cleared\n"
+    append text ".ic v(lo)=0 v(xdut.xlo${separator}qb)={vdd} v(hi)=0 v(xdut.xhi${separator}qb)={vdd}\n"
+    append text ".ic v(xdut.dum_r)=0 v(xdut.xdr${separator}qb)={vdd} v(xdut.dum_f)=0 v(xdut.xdf${separator}qb)={vdd}\n"
+    return $text
+}
+
 # Offsets of the two comparators as drawn, inside the extracted core: the integrating nodes are
 # held at the two common modes through 100 MOhm. The replica is off and the reference pin is left
 # open, because a few nA from any mirror output would move a node by tenths of a volt.
@@ -314,20 +335,9 @@ Rlm lm n_ref3 100Meg
 Rhp hp n_rep3 100Meg
 Rhm hm n_ref1 100Meg
 
-XDUT n_rep1 n_rep3 n_ref3 n_ref1 vgrep vssrep iref en_rep int_rst cmp_clr cmp_en lo hi iota vdd 0 lmon_core_nodes
-XLLO lo 0 0 vdd vdd lo_buf sky130_fd_sc_hd__buf_2
-XLHI hi 0 0 vdd vdd hi_buf sky130_fd_sc_hd__buf_2
-Viota iota iota_d 0
-XOTA iota_d iota_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 "
-    set separator [expr {$flat ? "_" : "."}]
-    append text "
-* latches start cleared
-"
-    append text ".ic v(lo)=0 v(xdut.xlo${separator}qb)={vdd} v(hi)=0 v(xdut.xhi${separator}qb)={vdd}
-"
-    append text ".ic v(xdut.dum_r)=0 v(xdut.xdr${separator}qb)={vdd} v(xdut.dum_f)=0 v(xdut.xdf${separator}qb)={vdd}
-"
+    append text [core_instance]
+    append text [cleared_latches $flat]
     set comparators [list {lo 1 dvl lo n_rep1 n_ref3} {hi 1 dvh hi n_rep3 n_ref1}]
     append text [bisection $comparators $steps $span $vdd 95n]
     return $text
@@ -380,12 +390,9 @@ Rc3 c3 n_rep3 10k
 Rf3 f3 n_ref3 10k
 Rf1 f1 n_ref1 10k
 
-XDUT n_rep1 n_rep3 n_ref3 n_ref1 vgrep vssrep iref en_rep int_rst cmp_clr cmp_en lo hi iota vdd 0 lmon_core_nodes
-XLLO lo 0 0 vdd vdd lo_buf sky130_fd_sc_hd__buf_2
-XLHI hi 0 0 vdd vdd hi_buf sky130_fd_sc_hd__buf_2
-Viota iota iota_d 0
-XOTA iota_d iota_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
+"
+    append text [core_instance]
+    append text "
 .control
 set num_threads=1
 ac lin 1 1e6 1e6
@@ -430,16 +437,9 @@ Vrst rst_src 0 PWL(0 {vdd} {t_release} {vdd} {t_release+edge} 0)
 Rrst rst_src rst_in 50
 XBRST rst_in 0 0 vdd vdd int_rst sky130_fd_sc_hd__buf_2
 
-XDUT n_rep1 n_rep3 n_ref3 n_ref1 vgrep vssrep iref en_rep int_rst cmp_clr cmp_en lo hi iota vdd 0 lmon_core_nodes
-XLLO lo 0 0 vdd vdd lo_buf sky130_fd_sc_hd__buf_2
-XLHI hi 0 0 vdd vdd hi_buf sky130_fd_sc_hd__buf_2
-Viota iota iota_d 0
-XOTA iota_d iota_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 }
-    set separator [expr {$flat ? "_" : "."}]
-    append text "\n* latches start cleared\n"
-    append text ".ic v(lo)=0 v(xdut.xlo${separator}qb)={vdd} v(hi)=0 v(xdut.xhi${separator}qb)={vdd}\n"
-    append text ".ic v(xdut.dum_r)=0 v(xdut.xdr${separator}qb)={vdd} v(xdut.dum_f)=0 v(xdut.xdf${separator}qb)={vdd}\n"
+    append text [core_instance]
+    append text [cleared_latches $flat]
     append text "\n.control\nset num_threads=1\nsave v(n_rep1) v(n_rep3) v(n_ref3) v(n_ref1)\n"
     append text "tran 0.1n 200n 0 1n\n"
     foreach node {rep1 rep3 ref3 ref1} {
