@@ -149,3 +149,9 @@ With the first cut's address settle delay (clkdlybuf4s50_1 ahead of the wordline
 | address settle delay clkdlybuf4s25_1 | 1.48 ns | kept |
 
 The settle delay must still outlast the address flops and the predecoder, or a wrong wordline glitches and flips a held bit of the row that was last selected. The checkerboard puts the inverse data in each next word, so array_rw would read such a flip back. With the shorter delay it reads all 48 words at all six crossings, and the wordline comes within 1.48 ns at ss, -40 C, 1.62 V with and without high passives (doc/crossings.md).
+
+## Kit flops lost a cycle under loose tolerances in seq_power
+The first seq_power runs used the whole-macro bench's relative tolerance of 3e-3 and device bypass on the synthesised sequencer. With the tolerance, a kit flop lost its data, and with bypass the sequencer gained a cycle, so ready rose 100 ns early while every check inside the deck still passed (seq_power, tt). The kit's cell netlists carry no junction areas, so some nodes inside the cells are nearly floating. seq_power now runs with KLU alone and checks its ready time against the same stimulus on the RTL in Icarus (within 20 ns, 7126.2 against 7125.15 ns). The whole-macro bench still uses 3e-3 on ctrl's kit flops; words_ok would catch a lost write or read there, but a shift by one cycle would not show.
+
+## Wake waveforms missing from the first plot run
+The first whole-macro run for the datasheet plot stopped at its last line with "no such vector xdut.xmon.rep1", because the four integrating nodes had been added to wrdata but not to the save list, and the run's figures were void (top, tt). The nodes are now saved with the others, and the run at tt meets every row.
