@@ -124,7 +124,7 @@ A whole-macro run (top) carries 3,300 kit devices, 17,900 circuit equations and 
 | thr, bbd_ac, snm, model, seq_tb, seq_reset, flow, seq_power, the four planted faults, layout, DRC, LVS, extraction, tcltest and builds | thr 42 and 3 in signoff/lmon_core.toml, bbd_ac 21 and 1 for the fault, snm 120 (30 samples at each end of tt), model 3 of about 1 minute, flow and seq_power about 1.5 minutes each | 86 |
 | all of .ci/run | | 210 |
 
-The top figure is the sum of ngspice's elapsed times in the 15 run logs, each run on one thread; the second line is the rest of the total. The whole .ci/run took 209.98 CPU minutes (12,471 s user and 128 s system time of every child, /usr/bin/time -v) and 30.2 minutes on 8 cores, one second within the 210 CPU minutes that a CI machine with two cores and 120 minutes allows. The top runs ran eight at a time. A second .ci/run on a clean clone of the same benches (only the model bench's deck generator was restructured, with byte-identical decks) took 249.2 CPU minutes (14,811 s user and 142 s system) and 35.8 minutes on the same machine, with every top run 3 to 23 % slower (136.3 CPU minutes for the 15). That run misses the budget. The spread between the two runs comes from the machine, not the benches, so the sign-off sits at the edge of its budget and is recorded as a miss in doc/failures.md.
+The top figure is the sum of ngspice's elapsed times in the 15 run logs, each run on one thread; the second line is the rest of the total. The whole .ci/run took 209.98 CPU minutes (12,471 s user and 128 s system time of every child, /usr/bin/time -v) and 30.2 minutes on 8 cores, one second within the 210 CPU minutes that a CI machine with two cores and 120 minutes allows. The top runs ran eight at a time. A second .ci/run on a clean clone of the same benches (only the model bench's deck generator was restructured, with byte-identical decks) took 249.2 CPU minutes (14,811 s user and 142 s system) and 35.8 minutes on the same machine, with the top runs from 2 % faster to 22 % slower point by point (136.3 CPU minutes for the 15 against 123.7). That run misses the budget. The spread between the two runs comes from the machine, not the benches, so the sign-off sits at the edge of its budget and is recorded as a miss in doc/failures.md.
 
 ## Sign-off
 

@@ -157,4 +157,4 @@ The first seq_power runs used the whole-macro bench's relative tolerance of 3e-3
 The first whole-macro run for the datasheet plot stopped at its last line with "no such vector xdut.xmon.rep1", because the four integrating nodes had been added to wrdata but not to the save list, and the run's figures were void (top, tt). The nodes are now saved with the others, and the run at tt meets every row.
 
 ## Sign-off at the edge of 210 CPU minutes
-With the model, the sequencer's benches, the flow, seq_power and four planted faults added, the whole .ci/run on a clean clone took 209.98 CPU minutes (12,471 s user and 128 s system time of every child) and 30.2 minutes on 8 cores. A second run on a clean clone of the same benches, whose model deck generator had only been restructured (the decks it writes are byte-identical), took 249.2 CPU minutes (14,811 s user and 142 s system) and 35.8 minutes. Every whole-macro run was slower in the second (136.3 against 123.7 CPU minutes for the 15, sf 12.2 against 10.0), and so was the rest (113 against 86). The budget of 210 CPU minutes is therefore met in one run and missed in the other. The whole-macro runs still take about 60 % of it, at 7.2 to 12.2 CPU minutes each against 7 (see above), and that is where time would have to be found.
+With the model, the sequencer's benches, the flow, seq_power and four planted faults added, the whole .ci/run on a clean clone took 209.98 CPU minutes (12,471 s user and 128 s system time of every child) and 30.2 minutes on 8 cores. A second run on a clean clone of the same benches, whose model deck generator had only been restructured (the decks it writes are byte-identical), took 249.2 CPU minutes (14,811 s user and 142 s system) and 35.8 minutes. The whole-macro runs went from 2 % faster to 22 % slower point by point (136.3 against 123.7 CPU minutes for the 15, sf 12.2 against 10.0), and the rest took 113 against 86. The budget of 210 CPU minutes is therefore met in one run and missed in the other. The whole-macro runs still take about 60 % of it, at 7.2 to 12.2 CPU minutes each against 7 (see above), and that is where time would have to be found.
