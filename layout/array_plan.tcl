@@ -1,6 +1,6 @@
 # Array floorplan shared by the core and its periphery, in um from the core's lower-left corner
 
-namespace eval array {
+namespace eval mem {
     # bitcell footprint; row r is mirrored about its lower edge when r is odd, so that
     # neighbouring rows share their vss and bitline contacts
     variable column_pitch 5.0
@@ -20,7 +20,7 @@ namespace eval array {
 }
 
 # y of the wordline of row r from the core's lower edge
-proc array::wordline_at {r} {
+proc mem::wordline_at {r} {
     variable row_pitch
     variable wordline_y
     set base [expr {$r * $row_pitch}]
