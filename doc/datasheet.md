@@ -56,7 +56,7 @@ The first access is taken on the third rising edge of clk after ready, because c
 
 ## Calibration sequence
 
-A rising edge of wake toggles a request flop, which pulls ready low at once and opens a kit clock gate (sky130_fd_sc_hd__dlclkp_1) on clk_cal. The request passes a two-flop synchroniser, and the state machine then steps through the calibration.
+A rising edge of wake steps a two-bit Gray count of wake edges, which pulls ready low at once and opens a kit clock gate (sky130_fd_sc_hd__dlclkp_1) on clk_cal. The count passes a two-flop synchroniser, and the state machine starts a calibration whenever the synchronised count differs from the last one it served, so two wakes within one clk_cal cycle still leave a request.
 
 | step | cycles of clk_cal | what happens |
 |---|---|---|
