@@ -8,7 +8,7 @@ CORNER      ?= tt
 BENCH       ?= top
 PIECES      := replica mirror intcap cmp lmon_core
 
-.PHONY: all rtl layout png plots stim vgrep check test top sim crossings clean
+.PHONY: all rtl layout core-layout png plots stim vgrep check test top sim crossings clean
 
 all: rtl layout
 
@@ -29,6 +29,19 @@ $(PIECES:%=build/layout/%.gds) &: $(wildcard layout/*.tcl)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lmon_core.tcl \
 	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
 	for piece in $(PIECES); do test -s build/layout/$$piece.gds || { cat build/layout/magic.log; exit 1; }; done
+
+# drawn array core: the bitcell, the 16 x 16 core and the row decoder
+CORE_PIECES := bitcell core rowdec
+CORE_SCRIPTS := $(addprefix layout/,draw.tcl array_plan.tcl bitcell.tcl core.tcl rowdec.tcl core_build.tcl)
+
+core-layout: $(CORE_PIECES:%=build/layout/%.gds)
+
+$(CORE_PIECES:%=build/layout/%.gds) &: $(CORE_SCRIPTS)
+	mkdir -p build/layout
+	rm -f $(CORE_PIECES:%=build/layout/%.gds)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core_build.tcl \
+	    < /dev/null > core_magic.log 2>&1 || { cat core_magic.log; exit 1; }
+	for piece in $(CORE_PIECES); do test -s build/layout/$$piece.gds || { cat build/layout/core_magic.log; exit 1; }; done
 
 # picture of the drawn monitor for the docs
 png: layout

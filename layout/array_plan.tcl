@@ -36,7 +36,7 @@ namespace eval mem {
     variable core_top 50.02
 
     # Supply straps of the core for the level above: metal1 bars along the top of the core,
-    # as wide as the deep n-well (x from -deep_nwell_margin to 16 column pitches plus it).
+    # from the deep n-well's left edge (x = -deep_nwell_margin) to core_right.
     # The vdda bar is the upper side of the deep n-well's ring. Metal3 and above are free
     # over the whole core.
     variable vdda_y 45.55

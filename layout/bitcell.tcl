@@ -22,24 +22,22 @@ proc mem::both {layer x1 y1 x2 y2} {
     lmon::rect $layer [expr {$column_pitch - $x1}] $y1 [expr {$column_pitch - $x2}] $y2
 }
 
-# P-tap on vpw at the lower edge and n-tap on vdda at the upper edge, both centred on the
-# line x, with the vpw line's via. The bitcell draws them on its left edge; the core adds
-# them once more on the right edge of the last column.
-proc mem::edge_taps {x} {
-    variable row_pitch
-    variable strap_width
-    lmon::rect psd [expr {$x - 0.125}] -0.205 [expr {$x + 0.125}] 0.205
-    lmon::rect nsd [expr {$x - 0.125}] [expr {$row_pitch - 0.205}] [expr {$x + 0.125}] [expr {$row_pitch + 0.205}]
-    lmon::square psc $x 0 0.17
-    lmon::square nsc $x $row_pitch 0.17
-    foreach y [list 0 $row_pitch] {
-        lmon::rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-        lmon::square mcon $x $y 0.17
-    }
-    lmon::rect m1 [expr {$x - 0.145}] -0.115 [expr {$x + 0.145}] 0.115
-    lmon::via1 $x 0
-    set half [expr {$strap_width / 2.0}]
-    lmon::rect m2 [expr {$x - $half}] 0 [expr {$x + $half}] $row_pitch
+# p-tap on vpw at (x, y), with its via up to the vpw line
+proc mem::ptap {x y} {
+    lmon::rect psd [expr {$x - 0.125}] [expr {$y - 0.205}] [expr {$x + 0.125}] [expr {$y + 0.205}]
+    lmon::square psc $x $y 0.17
+    lmon::rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    lmon::square mcon $x $y 0.17
+    lmon::rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    lmon::via1 $x $y
+}
+
+# n-tap on vdda at (x, y), under the vdda rail
+proc mem::ntap {x y} {
+    lmon::rect nsd [expr {$x - 0.125}] [expr {$y - 0.205}] [expr {$x + 0.125}] [expr {$y + 0.205}]
+    lmon::square nsc $x $y 0.17
+    lmon::rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    lmon::square mcon $x $y 0.17
 }
 
 proc mem::bitcell {} {
@@ -145,7 +143,11 @@ proc mem::bitcell {} {
         lmon::rect m1 [expr {$x - 0.145}] -0.115 [expr {$x + 0.145}] 0.115
         lmon::via1 $x 0
     }
-    edge_taps 0
+
+    # Taps at the cell's left corners, shared by the four cells round them, and the vpw line.
+    # The core adds the same on the right edge of the last column.
+    ptap 0 0
+    ntap 0 $height
 
     # pull-up sources to the vdda rail
     both mcon [expr {$pu_x - 0.085}] [expr {$height - 0.085}] [expr {$pu_x + 0.085}] [expr {$height + 0.085}]
@@ -163,7 +165,9 @@ proc mem::bitcell {} {
     foreach x [list $bl_x $blb_x] {
         lmon::rect m2 [expr {$x - $half_bl}] 0 [expr {$x + $half_bl}] $height
     }
-    lmon::rect m2 [expr {$centre - $half_strap}] 0 [expr {$centre + $half_strap}] $height
+    foreach x [list 0 $centre] {
+        lmon::rect m2 [expr {$x - $half_strap}] 0 [expr {$x + $half_strap}] $height
+    }
 
     # ports, in the order of the schematic
     set pins [list \
