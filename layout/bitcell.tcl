@@ -1,9 +1,4 @@
 # 6T bitcell (cells/bitcell.spice) from the kit's device generators, logic rules
-#
-# The cell is drawn in its pitch box, 0 to column_pitch by 0 to row_pitch. The NMOS sit on
-# the lower edge and the PMOS on the upper one, each device turned so that its gate runs
-# across the cell, with the edge contacts centred on the edge. A row mirrored onto either
-# edge lays its devices onto the same contacts and diffusion, which the two rows share.
 
 namespace eval mem {}
 
@@ -67,8 +62,11 @@ proc mem::bitcell {} {
     delete
     select clear
 
-    # Device centres. Each device's edge contact is 0.22 um from its centre, its gate line
-    # 0.15 um wide and 0.34 um (w=0.42) or 0.55 um (w=0.84) long either side of it.
+    # The NMOS sit on the lower edge and the PMOS on the upper one, turned so that the gates
+    # run across the cell, with their outer contacts centred on the edge. A row mirrored onto
+    # either edge lays its devices onto the same contacts and diffusion, which the rows share.
+    # Each device's outer contact is 0.22 um from its centre, and its gate line is 0.15 um
+    # wide and reaches 0.34 um (w=0.42) or 0.55 um (w=0.84) either side of the centre.
     set pg_x 0.65
     set pd_x 1.75
     set pu_x 1.75

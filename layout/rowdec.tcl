@@ -1,10 +1,4 @@
 # Row decoder (cells/rowdec.spice) from the kit's cells, one kit row a wordline
-#
-# The decoder's right edge is its x = 0 and its y is the core's, so placed against the core's
-# left edge it meets each wordline at mem::wordline_at. Kit rows are row_pitch tall and flip
-# with the core's rows. Each row holds its word gate and driver on the right and, in rows 0
-# to 11, one predecode cell on the left, with a channel of metal2 tracks between them, one a
-# net, and metal1 stubs from the tracks to the pins.
 
 namespace eval mem {}
 
@@ -34,6 +28,11 @@ proc mem::pin_contact {x y} {
     lmon::rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
 }
 
+# The decoder's right edge is its x = 0 and its y is the core's, so that placed against the
+# core's left edge it meets each wordline at mem::wordline_at. The kit rows are row_pitch
+# tall and flip with the core's rows. Each row holds its word gate and driver on the right
+# and, in rows 0 to 11, one predecode cell on the left, with a channel of metal2 tracks
+# between them, one a net, and metal1 stubs from the tracks to the pins.
 proc mem::rowdec {} {
     variable row_pitch
     variable wordline_width
@@ -82,8 +81,8 @@ proc mem::rowdec {} {
         nor2_1 a2b a3b ph3
     }
 
-    # Stubs as net, pin x, pin y, stub y, all in the cell's local height. The stub runs on
-    # metal1 at its own height from the pin's contact to the net's track.
+    # Stubs as row, net, pin x, then the pin's and the stub's height within the row. The stub
+    # runs on metal1 at its own height from the pin's contact to the net's track.
     set stubs {}
     set r 0
     foreach {cell a b y} $predecode {
