@@ -2,6 +2,7 @@
 
 .include ../cells/bb_ladder.spice
 .include ../cells/bb_ota.spice
+.include ../cells/bbdrv.spice
 .include ../cells/pwell.spice
 .include ../cells/bitcell.spice
 .include ../cells/mirror.spice
@@ -57,14 +58,13 @@ Xbuf_fbb fbb_in vss vss vdd vdd fbb sky130_fd_sc_hd__buf_2
 
 * driver as bbdrv connects it, with the loop-gain probe between the OTA output and the p-well
 * Vprobe and Iprobe carry no DC, so the operating point and the step are those of bbdrv itself.
-Xladder vbbref vneg rbb zbb fbb tap vdd vss bb_ladder
-Xota tap vpw out ib vdd_ota vneg vss bb_ota
+Xbbd vbbref rbb zbb fbb ib out vpw vdd_ota vneg vss bbdrv
 Vprobe out vpw DC 0 AC 0
 Iprobe 0 vpw DC 0 AC 0
 
 * Operating-point hints: without them every operating point falls back to gmin stepping,
 * and each iteration is slow because of the 256 bitcell nodesets.
-.nodeset v(vpw)=0 v(out)=0 v(xota.cs)=1 v(xota.o1)=0.35 v(xota.d2)=0.35
+.nodeset v(vpw)=0 v(out)=0 v(xbbd.xota.cs)=1 v(xbbd.xota.o1)=0.35 v(xbbd.xota.d2)=0.35
 
 * array load on the p-well, checkerboard held in retention
 .subckt row_even bit wl vdda vss vpw

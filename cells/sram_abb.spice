@@ -12,7 +12,7 @@ Xarray clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d
 Xmon vgrep vssrep iref en_rep int_rst cmp_clr cmp_en lo hi iota vdd vss lmon_core
 
 * body-bias driver
-Xbbd vbbref rbb zbb fbb iota vpw vdd vneg vss bbdrv
+Xbbd vbbref rbb zbb fbb iota vpw vpw vdd vneg vss bbdrv
 
 * sequencer inputs
 Xin_clk clk_cal vss vss vdd vdd clk_cal_buf sky130_fd_sc_hd__buf_2
