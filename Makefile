@@ -8,7 +8,7 @@ CORNER      ?= tt
 BENCH       ?= top
 PIECES      := replica mirror intcap cmp lmon_core
 
-.PHONY: all rtl layout png plots stim vgrep check test top sim crossings clean
+.PHONY: all rtl layout driver-layout png plots stim vgrep check test top sim crossings clean
 
 all: rtl layout
 
@@ -29,6 +29,20 @@ $(PIECES:%=build/layout/%.gds) &: $(wildcard layout/*.tcl)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lmon_core.tcl \
 	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
 	for piece in $(PIECES); do test -s build/layout/$$piece.gds || { cat build/layout/magic.log; exit 1; }; done
+
+# drawn body-bias driver: the OTA, the tap ladder and the driver with its straps
+DRIVER := bb_ota bb_ladder bbdrv
+
+driver-layout: $(DRIVER:%=build/layout/%.gds)
+
+$(DRIVER:%=build/layout/%.gds) &: layout/draw.tcl layout/bb_ota.tcl layout/bb_ladder.tcl layout/bbdrv.tcl
+	mkdir -p build/layout
+	rm -f $(DRIVER:%=build/layout/%.gds)
+	for cell in $(DRIVER); do \
+	    ( cd build/layout && DRIVER_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) \
+	        $(CURDIR)/layout/bbdrv.tcl < /dev/null > $$cell.log 2>&1 ) || { cat build/layout/$$cell.log; exit 1; }; \
+	    test -s build/layout/$$cell.gds || { cat build/layout/$$cell.log; exit 1; }; \
+	done
 
 # picture of the drawn monitor for the docs
 png: layout
