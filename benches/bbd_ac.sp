@@ -1,4 +1,4 @@
-* bbd_ac: body-bias driver loop gain, tap accuracy and FBB-to-RBB step into the array p-well
+* bbd_ac: body-bias driver loop gain, tap accuracy and code steps both ways into the array p-well
 
 .include ../cells/bb_ladder.spice
 .include ../cells/bb_ota.spice
@@ -8,6 +8,9 @@
 .include ../cells/mirror.spice
 
 .param vbbref=0.5 tedge=0.2u trf=100p
+
+* 1 steps the code from FBB to RBB at tedge, -1 from RBB to FBB
+.param step_sign=1
 
 * cycles of clk_cal in the apply step, as cal_seq's N_BIAS
 .param n_bias=11
@@ -42,13 +45,13 @@ Xmirror rep iref iota vss vss vss vss vss vdd vss mirror
 Viota iota ib 0
 
 * Code through kit buffers. The DC sources select the code of each operating point; the step
-* sources are zero at time zero, so that the operating points never see them, and turn FBB
-* into RBB at tedge in the transient.
+* sources are zero at time zero, so that the operating points never see them, and turn one
+* code into the other at tedge in the transient.
 Vrbb rbb_level 0 DC 0
-Vrbb_step rbb_drive rbb_level PWL(0 0 {tedge} 0 {tedge+trf} {vdd})
+Vrbb_step rbb_drive rbb_level PWL(0 0 {tedge} 0 {tedge+trf} {step_sign*vdd})
 Vzbb zbb_drive 0 DC 0
 Vfbb fbb_level 0 DC 0
-Vfbb_step fbb_drive fbb_level PWL(0 0 {tedge} 0 {tedge+trf} {-vdd})
+Vfbb_step fbb_drive fbb_level PWL(0 0 {tedge} 0 {tedge+trf} {-step_sign*vdd})
 Rrbb rbb_drive rbb_in 50
 Rzbb zbb_drive zbb_in 50
 Rfbb fbb_drive fbb_in 50
@@ -208,8 +211,11 @@ let t_settle_us = 0
 let t_settle_25mv_us = 0
 let vpw_apply_err_mv = 0
 let held_ok = 0
-let held_start = 0
-let held_end = 0
+foreach direction down up
+  let t_settle_us_$direction = 0
+  let t_settle_25mv_us_$direction = 0
+  let vpw_apply_err_mv_$direction = 0
+end
 foreach code rbb zbb fbb
   let pm_$code = 0
   let ugf_$code = 0
@@ -291,63 +297,88 @@ foreach code rbb zbb fbb
   end
 end
 
-* FBB to RBB step with the code edge at tedge
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 0
-alter vrbb dc = 0
-alter vzbb dc = 0
-alter vfbb dc = $&vsup
-tran 1n 3.2u 0 10n
-* code edge, equal to .param tedge
-let tedge = 0.2e-6
-let final = v(pw3)[length(v(pw3)) - 1]
-let rbb_level = vn + 0.25 * (vr - vn)
-let deviation = abs(v(pw3) - final)
-let t5_s = -1
-let t25_s = -1
-meas tran t5_s when deviation=0.005 cross=last
-meas tran t25_s when deviation=0.025 cross=last
-if (t5_s lt tedge) or (t25_s lt tedge) or (abs(final - rbb_level) gt 0.01)
-  echo "ERROR: step did not settle at the RBB level"
-  let missing = missing + 1
-end
-let t_settle_us = 1e6 * (t5_s - tedge)
-let t_settle_25mv_us = 1e6 * (t25_s - tedge)
+* Code steps at tedge: FBB to RBB, where the OTA's second stage sinks the well current, then
+* RBB to FBB, where its class-A source must charge the well. reset brings back the netlist's
+* sources, so each step sets its own code levels.
+let t_settle_us = 0
+let t_settle_25mv_us = 0
+let vpw_apply_err_mv = 0
+let held_ok = 1
+foreach direction down up
+  strcmp sourcing $direction up
+  if $sourcing = 0
+    alterparam step_sign = -1
+    reset
+    alter vrbb dc = $&vsup
+    alter vzbb dc = 0
+    alter vfbb dc = 0
+  else
+    alter @vprobe[acmag] = 0
+    alter @iprobe[acmag] = 0
+    alter vrbb dc = 0
+    alter vzbb dc = 0
+    alter vfbb dc = $&vsup
+  end
+  tran 1n 3.2u 0 10n
 
-* far well section at the end of the apply step, against its final level
-let vpw_apply = 1e30
-meas tran vpw_apply find v(pw3) at=$&t_apply_end
-if vpw_apply gt 1e29
-  echo "ERROR: p-well at the end of the apply step not measured"
-  let missing = missing + 1
-end
-let vpw_apply_err_mv = 1000 * abs(vpw_apply - final)
+  * code edge, equal to .param tedge
+  let tedge = 0.2e-6
+  let final = v(pw3)[length(v(pw3)) - 1]
+  let level_after = level_rbb
+  if $sourcing = 0
+    let level_after = level_fbb
+  end
+  let target_level = vn + level_after * (vr - vn)
+  let deviation = abs(v(pw3) - final)
+  let t5_s = -1
+  let t25_s = -1
+  meas tran t5_s when deviation=0.005 cross=last
+  meas tran t25_s when deviation=0.025 cross=last
+  if (t5_s lt tedge) or (t25_s lt tedge) or (abs(final - target_level) gt 0.01)
+    echo "ERROR: step $direction did not settle at its new level"
+    let missing = missing + 1
+  end
+  let t_settle_us_$direction = 1e6 * (t5_s - tedge)
+  let t_settle_25mv_us_$direction = 1e6 * (t25_s - tedge)
+  if t_settle_us_$direction gt t_settle_us
+    let t_settle_us = t_settle_us_$direction
+  end
+  if t_settle_25mv_us_$direction gt t_settle_25mv_us
+    let t_settle_25mv_us = t_settle_25mv_us_$direction
+  end
 
-* Held data, rows nearest (0) and farthest (15) from the well contact: each checked cell
-* must hold its checkerboard value by half the supply, before the step and at the end.
-let last = length(v(pw3)) - 1
-let margin_near0 = v(xrow0.xc0.qb) - v(xrow0.xc0.q)
-let margin_near1 = v(xrow0.xc1.q) - v(xrow0.xc1.qb)
-let margin_far1 = v(xrow15.xc0.q) - v(xrow15.xc0.qb)
-let margin_far0 = v(xrow15.xc1.qb) - v(xrow15.xc1.q)
-let held_start = 1
-let held_end = 1
-if margin_near0[0] lt vsup / 2 or margin_near1[0] lt vsup / 2 or margin_far0[0] lt vsup / 2 or margin_far1[0] lt vsup / 2
-  let held_start = 0
+  * far well section at the end of the apply step, against its final level
+  let vpw_apply = 1e30
+  meas tran vpw_apply find v(pw3) at=$&t_apply_end
+  if vpw_apply gt 1e29
+    echo "ERROR: p-well at the end of the apply step not measured"
+    let missing = missing + 1
+  end
+  let vpw_apply_err_mv_$direction = 1000 * abs(vpw_apply - final)
+  if vpw_apply_err_mv_$direction gt vpw_apply_err_mv
+    let vpw_apply_err_mv = vpw_apply_err_mv_$direction
+  end
+
+  * Held data, rows nearest (0) and farthest (15) from the well contact: each checked cell
+  * must hold its checkerboard value by half the supply, before the step and at the end.
+  let last = length(v(pw3)) - 1
+  let margin_near0 = v(xrow0.xc0.qb) - v(xrow0.xc0.q)
+  let margin_near1 = v(xrow0.xc1.q) - v(xrow0.xc1.qb)
+  let margin_far1 = v(xrow15.xc0.q) - v(xrow15.xc0.qb)
+  let margin_far0 = v(xrow15.xc1.qb) - v(xrow15.xc1.q)
+  if margin_near0[0] lt vsup / 2 or margin_near1[0] lt vsup / 2 or margin_far0[0] lt vsup / 2 or margin_far1[0] lt vsup / 2
+    echo "ERROR: the array load did not start step $direction in its checkerboard"
+    let m0 = margin_near0[0]
+    let m1 = margin_near1[0]
+    let m2 = margin_far0[0]
+    let m3 = margin_far1[0]
+    echo "start margins $&m0 $&m1 $&m2 $&m3"
+    let missing = missing + 1
+  end
+  if margin_near0[last] lt vsup / 2 or margin_near1[last] lt vsup / 2 or margin_far0[last] lt vsup / 2 or margin_far1[last] lt vsup / 2
+    let held_ok = 0
+  end
 end
-if margin_near0[last] lt vsup / 2 or margin_near1[last] lt vsup / 2 or margin_far0[last] lt vsup / 2 or margin_far1[last] lt vsup / 2
-  let held_end = 0
-end
-if held_start = 0
-  echo "ERROR: the array load did not start in its checkerboard"
-  let m0 = margin_near0[0]
-  let m1 = margin_near1[0]
-  let m2 = margin_far0[0]
-  let m3 = margin_far1[0]
-  echo "start margins $&m0 $&m1 $&m2 $&m3"
-  let missing = missing + 1
-end
-let held_ok = held_end
 
 if missing gt 0
   echo "ERROR: $&missing measurement(s) of bbd_ac failed"
@@ -404,6 +435,10 @@ echo "iota_rbb_ua = $&iota_rbb"
 echo "iota_fbb_ua = $&iota_fbb"
 echo "vpw_apply_err_mv = $&vpw_apply_err_mv"
 echo "held_ok = $&held_ok"
+echo "t_settle_down_us = $&t_settle_us_down"
+echo "t_settle_up_us = $&t_settle_us_up"
+echo "vpw_apply_err_down_mv = $&vpw_apply_err_mv_down"
+echo "vpw_apply_err_up_mv = $&vpw_apply_err_mv_up"
 echo "t_settle_us = $&t_settle_us"
 .endc
 

@@ -70,64 +70,67 @@ let half = vsup / 2
 let t_stop = t_apply + 50e-9
 let t_diff = t_clear - 5e-9
 let t_decide = t_stop - 60e-9
+let te0 = t_window + 20e-9
+let te1 = t_window + 220e-9
+let tl0 = t_clear - 210e-9
+let tl1 = t_clear - 10e-9
 
 * every result is made before the first analysis, so that every plot shares it
-let d_first = 0
-let i_first = 0
-let r1 = 0
-let r3 = 0
-let f3 = 0
-let f1 = 0
-let tc = 0
-let diff_first = vector(2)
-let top_first = vector(2)
-let slope_guess = 0
-let diff_lo = 0
-let diff_hi = 0
+let ntran = 0
 let k = 0
 let target = 0
-let use_first = 0
-let d_a = 0
-let i_a = 0
-let diff_a = 0
-let d_b = 0
-let npoints = 0
-let wanted = 0
-let i_b = 0
-let na = 0
-let nb = 0
-let diff_b = 0
-let i_zero = 0
+let tc = 27
 let slope = 0
-let d_zero = 0
-let span = 0
-let lower = 0
-let upper = 0
-let i_lower = 0
-let i_upper = 0
-let halvings = 0
-let moves = 0
-let searching = 0
-let mode = 0
-let mid = 0
+let slope_pair = 0
+let d_next = 0
+let d_now = 0
+let i_now = 0
+let d_prev = 0
+let i_prev = 1e-9
+let f_now = 0
+let f_prev = 0
+let side_prev = 0
+let lin_now = 0
 let out_v = 0
-let irep = 0
-let te0 = 0
-let te1 = 0
-let tl0 = 0
-let tl1 = 0
+let high = 0
+let npoints = 0
+let stage = 0
+let have_below = 0
+let have_above = 0
+let d_below = 0
+let i_below = 0
+let f_below = 0
+let d_above = 0
+let i_above = 0
+let f_above = 0
+let have_low = 0
+let have_high = 0
+let d_low = 0
+let i_low = 0
+let d_high = 0
+let i_high = 0
+let z_est = 0
+let ramp_ok = 0
+let lo_points = 0
+let hi_points = 0
+let aim = 0
+let i_zero = 0
+let d_zero = 0
+let d_ref = 0
+let i_ref = 100e-9
 let e0 = 0
 let e1 = 0
 let l0 = 0
 let l1 = 0
-let above = 0
-let aim = 0
-let i_lo_na = 0
-let i_hi_na = 0
-let lo_err_pct = 0
-let hi_err_pct = 0
-let lo_offset_pct = 0
-let hi_offset_pct = 0
+let settle_now = 0
+let settle_err = 100
+let settle_dist = 100
+let trips = vector(2)
+let centre = vector(2)
+let counts = vector(2)
+let targets = vector(2)
+let targets[0] = 100e-9 / 3
+let targets[1] = 300e-9
 let ramp_rep = 0
 let ramp_ref = 0
 let iota_a = 0
@@ -135,258 +138,237 @@ let t_ramp = 0
 let prebias_na = 0
 let prebias_err_pct = 0
 let iota_ua = 0
-let targets = vector(2)
-let targets[0] = 100e-9 / 3
-let targets[1] = 300e-9
+let i_lo_na = 0
+let i_hi_na = 0
+let lo_err_pct = 0
+let hi_err_pct = 0
+let lo_offset_pct = 0
+let hi_offset_pct = 0
 
-* The search aims the bisection at the zero of the end-of-window difference of each pair of
-* compared ramps (lo: rep1 - ref3, hi: rep3 - ref1). That difference is linear in the replica
-* current, so two transients place it; the bisection of the comparator's own decision over
-* +-5 % of that current then keeps offset and kickback in the figure.
-let ntran = 0
-let trips = vector(2)
-let centre = vector(2)
-let settle_err = 100
-
-* shared first transient at the typical die
-let d_first = 0
-alterparam dvg = $&d_first
-reset
-tran 2n $&t_stop 0 20n
-let ntran = ntran + 1
-let m_i = -100
-let m_r1 = -100
-let m_r3 = -100
-let m_f3 = -100
-let m_f1 = -100
-meas tran m_i avg i(Vret) from=$&t_window to=$&t_clear
-meas tran m_r1 find v(xdut.rep1) at=$&t_diff
-meas tran m_r3 find v(xdut.rep3) at=$&t_diff
-meas tran m_f3 find v(xdut.ref3) at=$&t_diff
-meas tran m_f1 find v(xdut.ref1) at=$&t_diff
-let i_first = m_i
-let r1 = m_r1
-let r3 = m_r3
-let f3 = m_f3
-let f1 = m_f1
-let tc = v(temp_c)[0]
-if i_first < 1e-12 or r1 < -50 or r3 < -50 or f3 < -50 or f1 < -50
-  echo "ERROR: thr first transient: measure failed"
-  quit 1
-end
-let diff_first[0] = r1 - f3
-let diff_first[1] = r3 - f1
-let top_first[0] = r1
-if f3 > r1
-  let top_first[0] = f3
-end
-let top_first[1] = r3
-if f1 > r3
-  let top_first[1] = f1
-end
-* Subthreshold slope for the first guesses only, n = 1.3; the interpolation corrects it.
-let slope_guess = 1.3 * 8.617e-5 * (tc + 273.15) * ln(10)
-let diff_lo = diff_first[0]
-let diff_hi = diff_first[1]
-echo "thr first dvg $&d_first irep $&i_first diff_lo $&diff_lo diff_hi $&diff_hi"
-
-let k = 0
+* Each threshold is found in two stages. The first takes points until the zero of the
+* end-of-window difference of its compared ramps (lo: rep1 - ref3, hi: rep3 - ref1) lies
+* between two of them less than 15 % apart, so that a straight line places it, and until the
+* comparator has decided low at one point and high at another. The difference is concave in
+* the replica current, because the mirror starts every window from its I_LO pre-bias, and a
+* line through two far points missed the decision by 4 to 20 %. The second stage halves the
+* decision's bracket down to 0.65 %, so that offset and kickback stay in the figure.
 while k < 2
   let target = targets[k]
-
-  * interpolation points a and b; the first transient serves as a when its ramps are
-  * linear (below vdd - 0.5 V) and far enough from b
-  let use_first = 0
-  if top_first[k] < vsup - 0.5 and top_first[k] > 0.02
-    let use_first = 1
-  end
-  let d_a = d_first
-  let i_a = i_first
-  let diff_a = diff_first[k]
-  let d_b = d_first + slope_guess * log10(target / i_first)
+  let have_below = 0
+  let have_above = 0
+  let have_low = 0
+  let have_high = 0
   let npoints = 0
-  let wanted = 2 - use_first
-  while npoints < wanted
-    alterparam dvg = $&d_b
+  let stage = 0
+  let settle_dist = 100
+
+  * The lo search starts from the typical die of tt (100 nA at dvg = 0) with a subthreshold
+  * slope of n = 1.3 at 27 C, the hi search from the lo search's last point and its slope.
+  if k = 0
+    let d_ref = 0
+    let i_ref = 100e-9
+    let slope = 1.3 * 8.617e-5 * 300.15 * ln(10)
+  end
+  let d_next = d_ref + slope * log10(0.93 * target / i_ref)
+
+  while stage < 2
+    alterparam dvg = $&d_next
     reset
     tran 2n $&t_stop 0 20n
     let ntran = ntran + 1
+    let npoints = npoints + 1
     let m_i = -100
     let m_a = -100
     let m_b = -100
+    let m_out = -100
     meas tran m_i avg i(Vret) from=$&t_window to=$&t_clear
     if k = 0
       meas tran m_a find v(xdut.rep1) at=$&t_diff
       meas tran m_b find v(xdut.ref3) at=$&t_diff
+      meas tran m_out find v(lo) at=$&t_decide
     else
       meas tran m_a find v(xdut.rep3) at=$&t_diff
       meas tran m_b find v(xdut.ref1) at=$&t_diff
+      meas tran m_out find v(hi) at=$&t_decide
     end
-    let i_b = m_i
-    let na = m_a
-    let nb = m_b
-    if i_b < 1e-12 or na < -50 or nb < -50
-      echo "ERROR: thr threshold $&k interpolation: measure failed"
+    if m_i < 1e-12 or m_a < -50 or m_b < -50 or m_out < -50
+      echo "ERROR: thr threshold $&k: measure failed"
       quit 1
     end
-    if na > vsup - 0.5 or nb > vsup - 0.5
-      echo "ERROR: thr threshold $&k interpolation: ramp above the linear range at dvg $&d_b"
-      quit 1
+    let tc = v(temp_c)[0]
+    let d_now = d_next
+    let i_now = m_i
+    let f_now = m_a - m_b
+    let out_v = m_out
+    let lin_now = 0
+    if m_a < vsup - 0.5 and m_b < vsup - 0.5
+      let lin_now = 1
     end
-    let diff_b = na - nb
-    echo "thr threshold $&k point dvg $&d_b irep $&i_b diff $&diff_b"
-    let npoints = npoints + 1
-    if npoints = wanted and use_first = 1 and abs(log10(i_b / i_first)) < 0.03
-      let wanted = wanted + 1
+    let high = 0
+    if out_v > half
+      let high = 1
     end
-    if npoints < wanted
-      * The first transient was out of range or too close: b becomes a, and the next point
-      * aims 15 % to the far side of the target.
-      let d_a = d_b
-      let i_a = i_b
-      let diff_a = diff_b
-      let aim = 1.15
-      if i_a > target
-        let aim = 0.87
-      end
-      let d_b = d_a + slope_guess * log10(aim * target / i_a)
-    end
-  end
-  if abs(diff_b - diff_a) < 1e-6 or abs(log10(i_b / i_a)) < 0.02
-    echo "ERROR: thr threshold $&k: interpolation points too close"
-    quit 1
-  end
-  let i_zero = i_a - diff_a * (i_b - i_a) / (diff_b - diff_a)
-  if i_zero <= 0
-    echo "ERROR: thr threshold $&k: interpolated current not positive"
-    quit 1
-  end
-  let slope = (d_b - d_a) / (log10(i_b) - log10(i_a))
-  if slope <= 0
-    echo "ERROR: thr threshold $&k: replica current falls with its gate voltage"
-    quit 1
-  end
-  let d_zero = d_a + slope * log10(i_zero / i_a)
-  let centre[k] = i_zero * 1e9
-  echo "thr threshold $&k interpolated irep $&i_zero dvg $&d_zero"
+    echo "thr threshold $&k stage $&stage dvg $&d_now irep $&i_now diff $&f_now out $&out_v"
 
-  * bisection over +-5 %; an end that no step confirmed is checked, and the range moves
-  * by its own width if the trip lies beyond it
-  let span = slope * log10(1.05)
-  let lower = d_zero - span
-  let upper = d_zero + span
-  let i_lower = -1
-  let i_upper = -1
-  let halvings = 0
-  let moves = 0
-  let searching = 1
-  while searching
-    let mode = 0
-    let mid = (lower + upper) / 2
-    if halvings ge 4
-      if i_lower < 0
-        let mode = 1
-        let mid = lower
-      else
-        if i_upper < 0
-          let mode = 2
-          let mid = upper
-        else
-          let searching = 0
-        end
-      end
-    end
-    if searching
-      alterparam dvg = $&mid
-      reset
-      tran 2n $&t_stop 0 20n
-      let ntran = ntran + 1
-      let m_out = -100
-      let m_i = -100
-      if k = 0
-        meas tran m_out find v(lo) at=$&t_decide
-      else
-        meas tran m_out find v(hi) at=$&t_decide
-      end
-      meas tran m_i avg i(Vret) from=$&t_window to=$&t_clear
-      let out_v = m_out
-      let irep = m_i
-      if out_v < -50 or irep < -50
-        echo "ERROR: thr threshold $&k bisection: measure failed"
+    * Mirror settling at the lo threshold: ramp slope just after release against the end. The
+    * point nearest the target keeps its figure.
+    if k = 0
+      let m_e0 = -100
+      let m_e1 = -100
+      let m_l0 = -100
+      let m_l1 = -100
+      meas tran m_e0 find v(xdut.rep1) at=$&te0
+      meas tran m_e1 find v(xdut.rep1) at=$&te1
+      meas tran m_l0 find v(xdut.rep1) at=$&tl0
+      meas tran m_l1 find v(xdut.rep1) at=$&tl1
+      let e0 = m_e0
+      let e1 = m_e1
+      let l0 = m_l0
+      let l1 = m_l1
+      if e0 < -50 or e1 < -50 or l0 < -50 or l1 < -50 or l1 - l0 < 1e-4
+        echo "ERROR: thr settling measure failed"
         quit 1
       end
-
-      * mirror settling at the lo threshold: ramp slope just after release against the end
-      if k = 0
-        let m_e0 = -100
-        let m_e1 = -100
-        let m_l0 = -100
-        let m_l1 = -100
-        let te0 = t_window + 20e-9
-        let te1 = t_window + 220e-9
-        let tl0 = t_clear - 210e-9
-        let tl1 = t_clear - 10e-9
-        meas tran m_e0 find v(xdut.rep1) at=$&te0
-        meas tran m_e1 find v(xdut.rep1) at=$&te1
-        meas tran m_l0 find v(xdut.rep1) at=$&tl0
-        meas tran m_l1 find v(xdut.rep1) at=$&tl1
-        let e0 = m_e0
-        let e1 = m_e1
-        let l0 = m_l0
-        let l1 = m_l1
-        if e0 < -50 or e1 < -50 or l0 < -50 or l1 < -50 or l1 - l0 < 1e-4
-          echo "ERROR: thr settling measure failed"
-          quit 1
-        end
+      if abs(log10(i_now / target)) < settle_dist
+        let settle_dist = abs(log10(i_now / target))
         let settle_err = ((e1 - e0) / (l1 - l0) - 1) * 100
       end
+    end
 
-      let above = 0
-      if out_v > half
-        let above = 1
-      end
-      echo "thr threshold $&k mode $&mode dvg $&mid irep $&irep out $&out_v"
-      if mode = 0
-        if above
-          let upper = mid
-          let i_upper = irep
-        else
-          let lower = mid
-          let i_lower = irep
-        end
-        let halvings = halvings + 1
-      end
-      if mode = 1
-        if above
-          let upper = lower
-          let i_upper = irep
-          let lower = lower - 2 * span
-          let i_lower = -1
-          let halvings = 0
-          let moves = moves + 1
-        else
-          let i_lower = irep
-        end
-      end
-      if mode = 2
-        if above
-          let i_upper = irep
-        else
-          let lower = upper
-          let i_lower = irep
-          let upper = upper + 2 * span
-          let i_upper = -1
-          let halvings = 0
-          let moves = moves + 1
-        end
-      end
-      if moves > 3
-        echo "ERROR: thr threshold $&k: trip not found within +-20 % of the interpolated point"
+    * slope of dvg against the decade of replica current, from the last two points
+    if npoints > 1 and abs(log10(i_now / i_prev)) > 0.004
+      let slope = (d_now - d_prev) / log10(i_now / i_prev)
+      if slope <= 0
+        echo "ERROR: thr threshold $&k: replica current falls with its gate voltage"
         quit 1
       end
     end
+    if npoints = 1 and k = 0
+      let slope = 1.3 * 8.617e-5 * (tc + 273.15) * ln(10)
+    end
+
+    * nearest points on each side of the ramp zero, and of the decision
+    if lin_now
+      if f_now < 0
+        if have_below = 0 or i_now > i_below
+          let have_below = 1
+          let d_below = d_now
+          let i_below = i_now
+          let f_below = f_now
+        end
+      else
+        if have_above = 0 or i_now < i_above
+          let have_above = 1
+          let d_above = d_now
+          let i_above = i_now
+          let f_above = f_now
+        end
+      end
+    end
+    if high
+      if have_high = 0 or d_now < d_high
+        let have_high = 1
+        let d_high = d_now
+        let i_high = i_now
+      end
+    else
+      if have_low = 0 or d_now > d_low
+        let have_low = 1
+        let d_low = d_now
+        let i_low = i_now
+      end
+    end
+
+    * Stage 0: points until the ramp zero is bracketed by two linear points less than 15 %
+    * apart and the decision by a low and a high one. The ramp zero is estimated along the
+    * secant of the last two differences (or taken as the target after one point), held within
+    * 0.7 to 1.4 times the target.
+    if stage = 0
+      let ramp_ok = 0
+      if have_below and have_above
+        if i_above le i_below
+          echo "ERROR: thr threshold $&k: ramp difference not monotonic in the replica current"
+          quit 1
+        end
+        if i_above / i_below < 1.15
+          let ramp_ok = 1
+        end
+      end
+      if ramp_ok and have_low and have_high
+        let i_zero = i_below - f_below * (i_above - i_below) / (f_above - f_below)
+        let slope_pair = (d_above - d_below) / log10(i_above / i_below)
+        let d_zero = d_below + slope_pair * log10(i_zero / i_below)
+        let centre[k] = i_zero * 1e9
+        echo "thr threshold $&k interpolated irep $&i_zero dvg $&d_zero"
+        let stage = 1
+      else
+        let z_est = target
+        if have_below and have_above
+          let z_est = i_below - f_below * (i_above - i_below) / (f_above - f_below)
+        else
+          if (npoints > 1) and (abs(f_now - f_prev) > 1e-5) and (abs(log10(i_now / i_prev)) > 0.004)
+            let z_est = i_now - f_now * (i_now - i_prev) / (f_now - f_prev)
+          end
+        end
+        if z_est < 0.7 * target
+          let z_est = 0.7 * target
+        end
+        if z_est > 1.4 * target
+          let z_est = 1.4 * target
+        end
+        if ramp_ok
+          * the decision lies beyond the ramp bracket: 5 % past the nearest decision
+          let aim = 0.95 * i_high / z_est
+          if have_low
+            let aim = 1.05 * i_low / z_est
+          end
+        else
+          if have_below and have_above
+            let aim = 0.97
+            if i_above / z_est > z_est / i_below
+              let aim = 1.03
+            end
+          else
+            let aim = 1.04
+            if have_above
+              let aim = 0.96
+            end
+          end
+        end
+        let d_next = d_now + slope * log10(aim * z_est / i_now)
+      end
+      if npoints ge 7 and stage = 0
+        echo "ERROR: thr threshold $&k: no bracket of the ramp zero and the decision in 7 points"
+        quit 1
+      end
+    end
+
+    * Stage 1: halve the decision's bracket down to 0.65 % of current
+    if stage = 1
+      if d_high le d_low
+        echo "ERROR: thr threshold $&k: decisions not monotonic in the replica current"
+        quit 1
+      end
+      if i_high / i_low < 1.0065
+        let stage = 2
+      else
+        let d_next = (d_low + d_high) / 2
+      end
+      if npoints ge 16
+        echo "ERROR: thr threshold $&k: decision not bracketed in 16 points"
+        quit 1
+      end
+    end
+
+    let side_prev = (f_now < 0)
+    let d_prev = d_now
+    let i_prev = i_now
+    let f_prev = f_now
   end
-  let trips[k] = sqrt(i_lower * i_upper) * 1e9
+  let trips[k] = sqrt(i_low * i_high) * 1e9
+  let counts[k] = npoints
+  let d_ref = d_now
+  let i_ref = i_now
   let k = k + 1
 end
 
@@ -396,12 +378,14 @@ let lo_err_pct = abs(i_lo_na - 100/3) / (100/3) * 100
 let hi_err_pct = abs(i_hi_na - 300) / 300 * 100
 let lo_offset_pct = (i_lo_na / centre[0] - 1) * 100
 let hi_offset_pct = (i_hi_na / centre[1] - 1) * 100
+let lo_points = counts[0]
+let hi_points = counts[1]
 echo "i_lo_na = $&i_lo_na"
 echo "i_hi_na = $&i_hi_na"
 echo "lo_err_pct = $&lo_err_pct"
 echo "hi_err_pct = $&hi_err_pct"
-echo "lo_decision_shift_pct = $&lo_offset_pct"
-echo "hi_decision_shift_pct = $&hi_offset_pct"
+echo "lo_cmp_shift_pct = $&lo_offset_pct"
+echo "hi_cmp_shift_pct = $&hi_offset_pct"
 echo "settle_err_pct = $&settle_err"
 
 * Pre-bias check: en_rep stays low, so the replica mirror runs on its pre-bias alone and
@@ -427,6 +411,8 @@ let iota_ua = iota_a * 1e6
 echo "prebias_na = $&prebias_na"
 echo "prebias_err_pct = $&prebias_err_pct"
 echo "iota_ua = $&iota_ua"
+echo "lo_points = $&lo_points"
+echo "hi_points = $&hi_points"
 echo "transients = $&ntran"
 quit 0
 .endc

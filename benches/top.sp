@@ -20,11 +20,12 @@
 .include vgrep.inc
 .include top_stim.inc
 
-* KLU, device bypass with a 10 uV node tolerance, and a relative tolerance of 3e-3, which cut the
-* Newton iterations of the first wake at ss, -40 C, 1.62 V by 41 %. The bench accepts either bin
-* within 30 % of a threshold and a p-well within 25 mV, so the looser tolerance decides nothing;
-* the thresholds themselves are judged by thr at the default tolerance.
-.options klu bypass=1 vntol=1e-5 reltol=3e-3
+* KLU with a 10 uV node tolerance and a relative tolerance of 3e-3. Device bypass is left off: it
+* held the mirror outputs at stale currents, slowed every integrator ramp by 7 % and moved the
+* macro's lo threshold 4 % below thr's (ss, 85 C, 1.62 V). Without it the first wake's ramps
+* equal thr's within 0.1 mV, for 6 % more time. The bench accepts either bin within 30 % of a
+* threshold and a p-well within 25 mV, and the thresholds themselves are judged by thr.
+.options klu vntol=1e-5 reltol=3e-3
 
 .param vbbref_v=0.5 iref_a=100n
 .csparam vdd_v={vdd}
@@ -52,11 +53,13 @@ Rssrep vssrep vssrep_src 10k
 * that the p-well makes the largest step it can with data held. Both are a factor of 100 from
 * typical, which puts their bins beyond doubt at every corner. Each gate voltage follows
 * temperature as vgrep.inc fits it.
+* dvg_first moves the first die away from typical, to place it beside a threshold (outside CI)
+.param dvg_first=0
 .model hold_switch sw(vt=0.5 vh=0.1 ron=1k roff=1e15)
 Shold load_bin1 bin1_held hold_bin 0 hold_switch
 Chold bin1_held 0 1p
 Bvgrep vgrep_src 0 V = (1 - v(sel_second))
-+ * (vg_typ_a0 + vg_typ_a1 * temper + vg_typ_a2 * temper * temper)
++ * (vg_typ_a0 + vg_typ_a1 * temper + vg_typ_a2 * temper * temper + {dvg_first})
 + + v(sel_second) * v(bin1_held) / {vdd} * (vg_slow_a0 + vg_slow_a1 * temper + vg_slow_a2 * temper * temper)
 + + v(sel_second) * (1 - v(bin1_held) / {vdd}) * (vg_leaky_a0 + vg_leaky_a1 * temper + vg_leaky_a2 * temper * temper)
 Rvgrep vgrep_src vgrep 10k
@@ -97,6 +100,12 @@ Xload_q15 q15 0 0 vdd vdd load_q15 sky130_fd_sc_hd__buf_1
 .ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
 + v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
 .ic v(bin1_held)=0
+
+* Integrators in their reset state. The sequencer holds int_rst high from reset on, but its
+* d_cosim outputs are still 0 at the operating point, which left all four nodes at vdd. The first
+* reset then discharged them and pulled both mirror gates down by 70 mV, and they were still
+* 10 mV short 5 us later, so the first wake saw a lower threshold than thr.
+.ic v(xdut.xmon.rep1)=0 v(xdut.xmon.rep3)=0 v(xdut.xmon.ref3)=0 v(xdut.xmon.ref1)=0
 
 .control
 set num_threads=1

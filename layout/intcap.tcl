@@ -122,9 +122,26 @@ proc lmon::intcap {} {
     rect m3 [expr {$ref1_x - 0.4}] [expr {$stub_y - 0.25}] \
         [expr {$ref1_x - 0.4 + $stub}] [expr {$stub_y + 0.25}]
 
-    # Reset gate line
-    rect m1 [expr {[lindex $lines 0] - 1.0}] $reset_bottom \
-        [expr {[lindex $lines end]}] $reset_top
+    # Reset gate line, brought out at the left end, clear of the node buses. A vss line on
+    # metal1 beside it and metal2 over it, between the node drops, keep it off the buses.
+    set reset_x 1.5
+    set shield_x [expr {[lindex $lines 0] - 2.4}]
+    rect m1 [expr {$reset_x - 0.3}] $reset_bottom [expr {[lindex $lines end]}] $reset_top
+    rect m1 $shield_x 6.0 $bus_right 6.6
+    via1 $shield_x 6.3
+    set drops [lsort -real [concat $lines [list [expr {$rep1_x + 6.0}] [expr {$rep1_x + 18.0}]]]]
+    set x_from [expr {$shield_x + 0.5}]
+    foreach x_drop [concat $drops [list [expr {$bus_right + 0.8}]]] {
+        set x_to [expr {$x_drop - 0.8}]
+        if {$x_to - $x_from > 1.0} {
+            rect m2 $x_from 6.0 $x_to 7.75
+            via1 [expr {($x_from + $x_to) / 2.0}] 6.3
+        }
+        set x_from [expr {$x_drop + 0.8}]
+    }
+    via1 $shield_x [expr {($rail_bottom + $rail_top) / 2.0}]
+    rect m2 [expr {$shield_x - 0.15}] 6.3 [expr {$shield_x + 0.15}] \
+        [expr {($rail_bottom + $rail_top) / 2.0}]
 
     # Ground rail and bottom plate taps
     rect m1 0 $rail_bottom $width $rail_top
@@ -138,9 +155,8 @@ proc lmon::intcap {} {
         square via1 $x [expr {($rail_bottom + $rail_top) / 2.0}] 0.3
     }
 
-    # Pins for the shared nodes and the reset, between the single units
+    # Pins for the shared nodes, between the single units, and the reset
     set rep3_x [expr {$rep1_x + 6.0}]
-    set reset_x [expr {$rep1_x + 12.0}]
     set ref3_x [expr {$rep1_x + 18.0}]
     rect m2 [expr {$rep3_x - 0.3}] 0 [expr {$rep3_x + 0.3}] \
         [expr {[dict get $bus_y rep3] + 0.25}]

@@ -25,7 +25,7 @@ proc lmon::lmon_core {} {
     set x_mirror 26.0
     set x_cmp [expr {$x_mirror + $mirror_width + 4.0}]
     set x_cap 12.0
-    set y_cap 66.0
+    set y_cap 69.0
     set left -10.0
     place replica 0 0
     place mirror $x_mirror 0
@@ -61,20 +61,36 @@ proc lmon::lmon_core {} {
             lappend pins $net [expr {$x + $offset}] 23.2
         }
     }
-    foreach {net x} {rep1 94.935 rep3 100.935 int_rst 106.935 ref3 112.935 ref1 118.935} {
+    foreach {net x} {rep1 94.935 rep3 100.935 int_rst 1.5 ref3 112.935 ref1 118.935} {
         lappend pins $net [expr {$x_cap + $x}] $y_cap
     }
 
     # Channel: one metal3 track a net, metal2 drops from every pin. The capacitor nets take the
-    # top tracks, so drops from the array never meet drops from below.
-    set tracks {int_rst rep1 rep3 ref3 ref1 cmp_en cmp_clr lo hi rep iref iota en_rep vgrep vssrep}
+    # top tracks, so drops from the array never meet drops from below. Each integrating node
+    # and each mirror gate runs between vss tracks, because cmp_en alone coupled 8.5 fF onto
+    # ref1 from the next track, and the four nodes 16 fF onto each other.
+    set tracks {vss rep1 vss rep3 vss ref3 vss ref1 vss cmp_en cmp_clr int_rst lo hi vss rep vss
+        iref iota en_rep vgrep vssrep}
     set ports {vgrep vssrep iref en_rep int_rst cmp_clr cmp_en lo hi iota vdd vss}
-    set y_track 63.8
+    set y_track [expr {$y_cap - 2.2}]
+    set shields {}
     foreach net $tracks {
-        set y($net) $y_track
-        set y_track [expr {$y_track - 1.2}]
+        if {$net eq "vss"} {
+            lappend shields $y_track
+        } else {
+            set y($net) $y_track
+        }
+        set y_track [expr {$y_track - 1.0}]
     }
-    foreach net $tracks {
+    set x_channel_end 0
+    foreach {pin_net x y_pin} $pins {
+        set x_channel_end [expr {max($x_channel_end, $x + 0.5)}]
+    }
+    foreach y_shield $shields {
+        rect m3 -5.0 [expr {$y_shield - 0.2}] $x_channel_end [expr {$y_shield + 0.2}]
+        via via2 -4.39 [expr {$y_shield - 0.14}] -4.11 [expr {$y_shield + 0.14}]
+    }
+    foreach net [lsearch -all -inline -not -exact $tracks vss] {
         set xs {}
         foreach {pin_net x y_pin} $pins {
             if {$pin_net ne $net} continue

@@ -13,7 +13,7 @@ proc lmon::replica {} {
     # device cells
     set nfet sky130_fd_pr__nfet_01v8
     set unit {w 0.84 l 0.15 guard 0 topc 1 botc 0 viagate 0}
-    device replica_unit $nfet $unit
+    device replica_unit $nfet [dict merge $unit {viadrn 0}]
     if {![cellname list exists replica_dummy]} {
         device replica_dummy $nfet [dict merge $unit {viasrc 0 viadrn 0}]
 
@@ -79,16 +79,26 @@ proc lmon::replica {} {
         [expr {$vgrep_x + 0.115}] $vgrep_via_y
     via1 $vgrep_x $vgrep_via_y
 
-    # drain columns up to the rep bus, source columns down to the src bus
+    # Drains go up to the rep bus on metal2, sources down to the src bus on metal1. The source
+    # node swings by 0.2 V when the footer turns on, so every source column carries a vssrep
+    # line on metal2 above it, between it and the drain columns of the mirror gate.
     set rep_y 16.4
     set src_y -0.9
     set active_bottom [expr {$pitch_y - 0.575}]
     set active_top [expr {($last - 1) * $pitch_y + 0.265}]
     for {set i 1} {$i < $last} {incr i} {
         set x [expr {$i * $pitch_x}]
-        rect m1 [expr {$x - 0.335}] $active_bottom [expr {$x - 0.105}] $rep_y
-        via1 [expr {$x - 0.22}] $rep_y
+        for {set j 1} {$j < $last} {incr j} {
+            mcon [expr {$x - 0.22}] [expr {$j * $pitch_y - 0.155}]
+            via1 [expr {$x - 0.22}] [expr {$j * $pitch_y - 0.155}]
+        }
+        rect m2 [expr {$x - 0.35}] [expr {$pitch_y - 0.4}] [expr {$x - 0.09}] $rep_y
         rect m1 [expr {$x + 0.105}] [expr {$src_y - 0.15}] [expr {$x + 0.335}] $active_top
+        rect m2 [expr {$x + 0.14}] $ring_bottom [expr {$x + 0.3}] $active_top
+        if {$i ni {3 4 5 6}} {
+            mcon [expr {$x + 0.22}] $ring_bottom
+        }
+        via1 [expr {$x + 0.22}] $ring_bottom
     }
     rect m2 [expr {$pitch_x - 0.4}] [expr {$rep_y - 0.2}] \
         [expr {($last - 1) * $pitch_x}] [expr {$rep_y + 0.2}]
