@@ -30,6 +30,22 @@ $(PIECES:%=build/layout/%.gds) &: $(wildcard layout/*.tcl)
 	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
 	for piece in $(PIECES); do test -s build/layout/$$piece.gds || { cat build/layout/magic.log; exit 1; }; done
 
+# Drawn column periphery: one column, the access control and the two joined, from the
+# Magic scripts. ARRAY_PLAN names another floorplan file to draw at its column pitch.
+PERIPHERY  := column ctrl columns
+ARRAY_PLAN ?= layout/array_plan.tcl
+
+.PHONY: periph-layout
+periph-layout: $(PERIPHERY:%=build/layout/%.gds)
+
+$(PERIPHERY:%=build/layout/%.gds) &: layout/columns.tcl layout/column.tcl layout/ctrl.tcl \
+		layout/periph.tcl layout/draw.tcl $(ARRAY_PLAN)
+	mkdir -p build/layout
+	rm -f $(PERIPHERY:%=build/layout/%.gds)
+	cd build/layout && ARRAY_PLAN=$(abspath $(ARRAY_PLAN)) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/columns.tcl < /dev/null > periph.log 2>&1 || { cat periph.log; exit 1; }
+	for piece in $(PERIPHERY); do test -s build/layout/$$piece.gds || { cat build/layout/periph.log; exit 1; }; done
+
 # picture of the drawn monitor for the docs
 png: layout
 	klayout -zz -r gen/lmon_core_png.py -rd gds=build/layout/lmon_core.gds -rd png=doc/lmon_core.png
