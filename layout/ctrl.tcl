@@ -97,16 +97,17 @@ proc periph::ctrl {} {
 
     # row 2: address, write-enable and chip-enable flops; row 3: clock, ready synchroniser
     # and pulse timing
+    # The pulse drivers sit at the left end of row 3, so that their outputs rise beside the
+    # columns rather than under them, with the clock buffer, the settle delay and the
+    # enable flops right beside them to keep the clock to wlen path short.
     set row2 [lay_row {
-        - tap flopa0 dfxtp_1 flopa1 dfxtp_1 - tap flopa2 dfxtp_1 flopa3 dfxtp_1
-        - tap flopwe dfxtp_1 cegate and2_1 - tap flopce dfrtp_1 - tap
+        - tap flopce dfrtp_1 cegate and2_1 - tap flopwe dfxtp_1 flopa0 dfxtp_1
+        - tap flopa1 dfxtp_1 flopa2 dfxtp_1 - tap flopa3 dfxtp_1 - tap
     } $x0 $y_row2 "" $x_end]
-    # The pulse drivers sit at the left end of row 3, so that their outputs rise beside
-    # the columns rather than under them.
     set row3_entries {
-        - tap pre or2_4 wen and3_4 sae and3b_4 - tap dlysae3 clkdlybuf4s50_1 dlysae2 clkdlybuf4s50_1
-        - tap dlysae1 clkdlybuf4s50_1 wlen and2_4 - tap dlyck clkdlybuf4s25_1 ckbuf clkbuf_4
-        - tap sync1 dfrtp_1 - tap sync2 dfrtp_1 - tap
+        - tap pre or2_4 wen and3_4 sae and3b_4 - tap wlen and2_4 dlyck clkdlybuf4s25_1
+        ckbuf clkbuf_4 - tap dlysae1 clkdlybuf4s50_1 dlysae2 clkdlybuf4s50_1 - tap
+        dlysae3 clkdlybuf4s50_1 sync1 dfrtp_1 - tap sync2 dfrtp_1 - tap
     }
 
     # Channel nets: pins below (row 2) and above (row 3), and which nets leave at the left
@@ -132,9 +133,8 @@ proc periph::ctrl {} {
     set left_ports {clk rdy ce we a0 a1 a2 a3 aq0 aq1 aq2 aq3 wlen}
     set x_riser 2.2
 
-    # Every pin as {net x y side}, side below or above the channel
-    set tracks [expr {[dict size $nets]}]
-    set y_row3 [expr {$y_channel + ($tracks + 1) * $pitch}]
+    # Row 3 goes above the channel's tracks; every channel pin as {net x y side cell pin}
+    set y_row3 [expr {$y_channel + ([dict size $nets] + 1) * $pitch}]
     set row3 [lay_row $row3_entries $x0 $y_row3 v $x_end]
     set pin_list {}
     dict for {net members} $nets {
