@@ -12,6 +12,9 @@ proc periph::column {} {
     if {$pitch < 4.0 - 1e-9 || $bl > -1.3 + 1e-9 || $blb < 1.3 - 1e-9} {
         error "column: needs a pitch of 4 um or more and bitlines at least 1.3 um off the centre line"
     }
+    if {abs($half * 200 - round($half * 200)) > 1e-6} {
+        error "column: the centre line falls off the 5 nm grid at a pitch of $pitch um"
+    }
 
     # device cells, every one with its diffusion centred on its origin
     set nfet sky130_fd_pr__nfet_01v8
