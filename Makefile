@@ -31,7 +31,8 @@ $(PIECES:%=build/layout/%.gds) &: $(wildcard layout/*.tcl)
 	for piece in $(PIECES); do test -s build/layout/$$piece.gds || { cat build/layout/magic.log; exit 1; }; done
 
 # Drawn column periphery: one column, the access control and the two joined, from the
-# Magic scripts. ARRAY_PLAN names another floorplan file to draw at its column pitch.
+# Magic scripts. ARRAY_PLAN names another floorplan file to draw at its column pitch; use
+# make -B then, because an older plan file does not make the GDS out of date.
 PERIPHERY  := column ctrl columns
 ARRAY_PLAN ?= layout/array_plan.tcl
 
