@@ -4,13 +4,18 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG      := signoff/sram_abb.toml
 MONITOR     := signoff/lmon_core.toml
+ARRAY       := signoff/array.toml
+DRIVER_CONFIG := signoff/bbdrv.toml
 CORNER      ?= tt
 BENCH       ?= top
 PIECES      := replica mirror intcap cmp lmon_core
 
-.PHONY: all rtl layout core-layout driver-layout png plots stim vgrep check test top sim crossings clean
+.PHONY: all rtl layouts layout core-layout periph-layout array-layout driver-layout png plots stim vgrep check test top sim crossings clean
 
-all: rtl layout
+all: rtl layouts
+
+# every drawn block
+layouts: layout array-layout driver-layout
 
 # sequencer for d_cosim in the top deck
 rtl: build/cal_seq.vvp
@@ -57,6 +62,32 @@ $(DRIVER:%=build/layout/%.gds) &: layout/draw.tcl layout/bb_ota.tcl layout/bb_la
 	    test -s build/layout/$$cell.gds || { cat build/layout/$$cell.log; exit 1; }; \
 	done
 
+# Drawn column periphery: one column, the access control and the two joined, from the
+# Magic scripts. ARRAY_PLAN names another floorplan file to draw at its column pitch; use
+# make -B then, because an older plan file does not make the GDS out of date.
+PERIPHERY  := column ctrl columns
+ARRAY_PLAN ?= layout/array_plan.tcl
+
+periph-layout: $(PERIPHERY:%=build/layout/%.gds)
+
+$(PERIPHERY:%=build/layout/%.gds) &: layout/columns.tcl layout/column.tcl layout/ctrl.tcl \
+		layout/periph.tcl layout/draw.tcl $(ARRAY_PLAN)
+	mkdir -p build/layout
+	rm -f $(PERIPHERY:%=build/layout/%.gds)
+	cd build/layout && ARRAY_PLAN=$(abspath $(ARRAY_PLAN)) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/columns.tcl < /dev/null > periph.log 2>&1 || { cat periph.log; exit 1; }
+	for piece in $(PERIPHERY); do test -s build/layout/$$piece.gds || { cat build/layout/periph.log; exit 1; }; done
+
+# Drawn array: the core, the column periphery and the row decoder joined, read back from their
+# GDS. The p-well's resistance and junction stay in cells/pwell.spice beside it.
+array-layout: build/layout/array.gds
+
+build/layout/array.gds: $(CORE_PIECES:%=build/layout/%.gds) $(PERIPHERY:%=build/layout/%.gds) \
+		layout/array.tcl layout/draw.tcl layout/array_plan.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/array.tcl \
+	    < /dev/null > array.log 2>&1 || { cat array.log; exit 1; }
+	test -s build/layout/array.gds || { cat build/layout/array.log; exit 1; }
+
 # picture of the drawn monitor for the docs
 png: layout
 	klayout -zz -r gen/lmon_core_png.py -rd gds=build/layout/lmon_core.gds -rd png=doc/lmon_core.png
@@ -95,23 +126,26 @@ vgrep:
 check:
 	tclsh tests/all.tcl
 
-# the project's test command: tcltest suite, then both sign-off configurations, whole
-test: rtl layout check
+# the project's test command: tcltest suite, then every sign-off configuration, whole; the
+# drawn blocks' own configurations first
+test: rtl layouts check
 	signoff run $(MONITOR)
+	signoff run $(ARRAY)
+	signoff run $(DRIVER_CONFIG)
 	signoff run $(CONFIG)
 
 # the main job: one whole-macro run at tt, 27 C, 1.8 V
-top: rtl layout
+top: rtl layouts
 	signoff sim $(CONFIG) top --corner tt --at temp=27 --at vdd=1.8 --samples 0
 
 # any bench at any corner and its temperature and supply ends, e.g. make sim BENCH=thr CORNER=ss
-sim: rtl layout
+sim: rtl layouts
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # Crossings of the ranges that the corners leave out, one run each, outside CI; the logs go to
 # build/crossings and the results to doc/crossings.md. Benches run side by side, corners in turn.
 CROSSINGS := ss_cold_low ff_hot_low ss_rc_low ff_rc_high
-crossings: rtl layout
+crossings: rtl layouts
 	mkdir -p build/crossings
 	for bench in cmp ota_dc thr bbd_ac snm array_rw; do \
 	    corners="$(CROSSINGS)"; \
@@ -130,5 +164,5 @@ clean:
 # Monte Carlo sweep of 10,000 dies through the model, outside CI: fits at tt and its ends, die
 # spread from ss and ff, mismatch decks; results in build/sweep/dies.csv and doc/sweep.md
 .PHONY: sweep
-sweep: rtl layout
+sweep: rtl layouts
 	tclsh model/sweep.tcl
