@@ -10,7 +10,7 @@ CORNER      ?= tt
 BENCH       ?= top
 PIECES      := replica mirror intcap cmp lmon_core
 
-.PHONY: all rtl layouts layout core-layout periph-layout array-layout driver-layout png plots stim vgrep check test top sim crossings clean
+.PHONY: all rtl layouts layout array-layout driver-layout png plots stim vgrep check test top sim crossings clean
 
 all: rtl layouts
 
@@ -35,19 +35,6 @@ $(PIECES:%=build/layout/%.gds) &: $(addprefix layout/,draw.tcl replica.tcl mirro
 	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
 	for piece in $(PIECES); do test -s build/layout/$$piece.gds || { cat build/layout/magic.log; exit 1; }; done
 
-# drawn array core: the bitcell, the 16 x 16 core and the row decoder
-CORE_PIECES := bitcell core rowdec
-CORE_SCRIPTS := $(addprefix layout/,draw.tcl array_plan.tcl bitcell.tcl core.tcl rowdec.tcl core_build.tcl)
-
-core-layout: $(CORE_PIECES:%=build/layout/%.gds)
-
-$(CORE_PIECES:%=build/layout/%.gds) &: $(CORE_SCRIPTS)
-	mkdir -p build/layout
-	rm -f $(CORE_PIECES:%=build/layout/%.gds)
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core_build.tcl \
-	    < /dev/null > core_magic.log 2>&1 || { cat core_magic.log; exit 1; }
-	for piece in $(CORE_PIECES); do test -s build/layout/$$piece.gds || { cat build/layout/core_magic.log; exit 1; }; done
-
 # drawn body-bias driver: the OTA, the tap ladder and the driver with its straps
 DRIVER := bb_ota bb_ladder bbdrv
 
@@ -62,35 +49,27 @@ $(DRIVER:%=build/layout/%.gds) &: layout/draw.tcl layout/bb_ota.tcl layout/bb_la
 	    test -s build/layout/$$cell.gds || { cat build/layout/$$cell.log; exit 1; }; \
 	done
 
-# Drawn column periphery: one column, the access control and the two joined, from the
-# Magic scripts. ARRAY_PLAN names another floorplan file to draw at its column pitch; use
-# make -B then, because an older plan file does not make the GDS out of date.
-PERIPHERY  := column ctrl columns
-ARRAY_PLAN ?= layout/array_plan.tcl
+# Drawn array: the bitcell, the core, the row decoder, one column of the periphery, the access
+# control and the column block, drawn and joined in one Magic run. The p-well's resistance and
+# junction stay in cells/pwell.spice beside it.
+ARRAY_PIECES  := bitcell core rowdec column ctrl columns array
+ARRAY_SCRIPTS := $(addprefix layout/,draw.tcl array_plan.tcl bitcell.tcl core.tcl rowdec.tcl \
+                   periph.tcl column.tcl ctrl.tcl columns.tcl array.tcl)
 
-periph-layout: $(PERIPHERY:%=build/layout/%.gds)
+array-layout: $(ARRAY_PIECES:%=build/layout/%.gds)
 
-$(PERIPHERY:%=build/layout/%.gds) &: layout/columns.tcl layout/column.tcl layout/ctrl.tcl \
-		layout/periph.tcl layout/draw.tcl $(ARRAY_PLAN)
+$(ARRAY_PIECES:%=build/layout/%.gds) &: $(ARRAY_SCRIPTS)
 	mkdir -p build/layout
-	rm -f $(PERIPHERY:%=build/layout/%.gds)
-	cd build/layout && ARRAY_PLAN=$(abspath $(ARRAY_PLAN)) magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    $(CURDIR)/layout/columns.tcl < /dev/null > periph.log 2>&1 || { cat periph.log; exit 1; }
-	for piece in $(PERIPHERY); do test -s build/layout/$$piece.gds || { cat build/layout/periph.log; exit 1; }; done
-
-# Drawn array: the core, the column periphery and the row decoder joined, read back from their
-# GDS. The p-well's resistance and junction stay in cells/pwell.spice beside it.
-array-layout: build/layout/array.gds
-
-build/layout/array.gds: $(CORE_PIECES:%=build/layout/%.gds) $(PERIPHERY:%=build/layout/%.gds) \
-		layout/array.tcl layout/draw.tcl layout/array_plan.tcl
+	rm -f $(ARRAY_PIECES:%=build/layout/%.gds)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/array.tcl \
 	    < /dev/null > array.log 2>&1 || { cat array.log; exit 1; }
-	test -s build/layout/array.gds || { cat build/layout/array.log; exit 1; }
+	for piece in $(ARRAY_PIECES); do test -s build/layout/$$piece.gds || { cat build/layout/array.log; exit 1; }; done
 
-# picture of the drawn monitor for the docs
-png: layout
-	klayout -zz -r gen/lmon_core_png.py -rd gds=build/layout/lmon_core.gds -rd png=doc/lmon_core.png
+# pictures of the drawn blocks for the docs
+png: layout array-layout driver-layout
+	for block in lmon_core array bbdrv; do \
+	    klayout -zz -r gen/layout_png.py -rd gds=build/layout/$$block.gds -rd png=doc/$$block.png || exit 1; \
+	done
 
 # Datasheet plots: a wake at tt, the trip currents against temperature at tt, ss and ff,
 # and the bin map of the Monte Carlo sweep (make sweep first). matplotlib goes in a venv.

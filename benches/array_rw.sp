@@ -6,6 +6,9 @@
 .include ../cells/sa.spice
 .include ../cells/rowdec.spice
 .include ../cells/ctrl.spice
+.include ../cells/core.spice
+.include ../cells/column.spice
+.include ../cells/columns.spice
 .include ../cells/pwell.spice
 .include ../cells/array.spice
 
@@ -88,25 +91,26 @@ Xbd15 doddin 0 0 vdd vdd d15 sky130_fd_sc_hd__buf_2
 
 * device under test
 Xarr clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 rdy vpw vdd vdda 0 array
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 rdy well vdd vdda 0 array
+Xpw vpw well vdda pwell
 
 * start every bitcell and output latch from a defined state
-.ic v(xarr.xcell0_0.q)=0 v(xarr.xcell0_1.q)=0 v(xarr.xcell0_2.q)=0 v(xarr.xcell0_3.q)=0 v(xarr.xcell0_4.q)=0 v(xarr.xcell0_5.q)=0 v(xarr.xcell0_6.q)=0 v(xarr.xcell0_7.q)=0 v(xarr.xcell0_8.q)=0 v(xarr.xcell0_9.q)=0 v(xarr.xcell0_10.q)=0 v(xarr.xcell0_11.q)=0 v(xarr.xcell0_12.q)=0 v(xarr.xcell0_13.q)=0 v(xarr.xcell0_14.q)=0 v(xarr.xcell0_15.q)=0
-.ic v(xarr.xcell1_0.q)=0 v(xarr.xcell1_1.q)=0 v(xarr.xcell1_2.q)=0 v(xarr.xcell1_3.q)=0 v(xarr.xcell1_4.q)=0 v(xarr.xcell1_5.q)=0 v(xarr.xcell1_6.q)=0 v(xarr.xcell1_7.q)=0 v(xarr.xcell1_8.q)=0 v(xarr.xcell1_9.q)=0 v(xarr.xcell1_10.q)=0 v(xarr.xcell1_11.q)=0 v(xarr.xcell1_12.q)=0 v(xarr.xcell1_13.q)=0 v(xarr.xcell1_14.q)=0 v(xarr.xcell1_15.q)=0
-.ic v(xarr.xcell2_0.q)=0 v(xarr.xcell2_1.q)=0 v(xarr.xcell2_2.q)=0 v(xarr.xcell2_3.q)=0 v(xarr.xcell2_4.q)=0 v(xarr.xcell2_5.q)=0 v(xarr.xcell2_6.q)=0 v(xarr.xcell2_7.q)=0 v(xarr.xcell2_8.q)=0 v(xarr.xcell2_9.q)=0 v(xarr.xcell2_10.q)=0 v(xarr.xcell2_11.q)=0 v(xarr.xcell2_12.q)=0 v(xarr.xcell2_13.q)=0 v(xarr.xcell2_14.q)=0 v(xarr.xcell2_15.q)=0
-.ic v(xarr.xcell3_0.q)=0 v(xarr.xcell3_1.q)=0 v(xarr.xcell3_2.q)=0 v(xarr.xcell3_3.q)=0 v(xarr.xcell3_4.q)=0 v(xarr.xcell3_5.q)=0 v(xarr.xcell3_6.q)=0 v(xarr.xcell3_7.q)=0 v(xarr.xcell3_8.q)=0 v(xarr.xcell3_9.q)=0 v(xarr.xcell3_10.q)=0 v(xarr.xcell3_11.q)=0 v(xarr.xcell3_12.q)=0 v(xarr.xcell3_13.q)=0 v(xarr.xcell3_14.q)=0 v(xarr.xcell3_15.q)=0
-.ic v(xarr.xcell4_0.q)=0 v(xarr.xcell4_1.q)=0 v(xarr.xcell4_2.q)=0 v(xarr.xcell4_3.q)=0 v(xarr.xcell4_4.q)=0 v(xarr.xcell4_5.q)=0 v(xarr.xcell4_6.q)=0 v(xarr.xcell4_7.q)=0 v(xarr.xcell4_8.q)=0 v(xarr.xcell4_9.q)=0 v(xarr.xcell4_10.q)=0 v(xarr.xcell4_11.q)=0 v(xarr.xcell4_12.q)=0 v(xarr.xcell4_13.q)=0 v(xarr.xcell4_14.q)=0 v(xarr.xcell4_15.q)=0
-.ic v(xarr.xcell5_0.q)=0 v(xarr.xcell5_1.q)=0 v(xarr.xcell5_2.q)=0 v(xarr.xcell5_3.q)=0 v(xarr.xcell5_4.q)=0 v(xarr.xcell5_5.q)=0 v(xarr.xcell5_6.q)=0 v(xarr.xcell5_7.q)=0 v(xarr.xcell5_8.q)=0 v(xarr.xcell5_9.q)=0 v(xarr.xcell5_10.q)=0 v(xarr.xcell5_11.q)=0 v(xarr.xcell5_12.q)=0 v(xarr.xcell5_13.q)=0 v(xarr.xcell5_14.q)=0 v(xarr.xcell5_15.q)=0
-.ic v(xarr.xcell6_0.q)=0 v(xarr.xcell6_1.q)=0 v(xarr.xcell6_2.q)=0 v(xarr.xcell6_3.q)=0 v(xarr.xcell6_4.q)=0 v(xarr.xcell6_5.q)=0 v(xarr.xcell6_6.q)=0 v(xarr.xcell6_7.q)=0 v(xarr.xcell6_8.q)=0 v(xarr.xcell6_9.q)=0 v(xarr.xcell6_10.q)=0 v(xarr.xcell6_11.q)=0 v(xarr.xcell6_12.q)=0 v(xarr.xcell6_13.q)=0 v(xarr.xcell6_14.q)=0 v(xarr.xcell6_15.q)=0
-.ic v(xarr.xcell7_0.q)=0 v(xarr.xcell7_1.q)=0 v(xarr.xcell7_2.q)=0 v(xarr.xcell7_3.q)=0 v(xarr.xcell7_4.q)=0 v(xarr.xcell7_5.q)=0 v(xarr.xcell7_6.q)=0 v(xarr.xcell7_7.q)=0 v(xarr.xcell7_8.q)=0 v(xarr.xcell7_9.q)=0 v(xarr.xcell7_10.q)=0 v(xarr.xcell7_11.q)=0 v(xarr.xcell7_12.q)=0 v(xarr.xcell7_13.q)=0 v(xarr.xcell7_14.q)=0 v(xarr.xcell7_15.q)=0
-.ic v(xarr.xcell8_0.q)=0 v(xarr.xcell8_1.q)=0 v(xarr.xcell8_2.q)=0 v(xarr.xcell8_3.q)=0 v(xarr.xcell8_4.q)=0 v(xarr.xcell8_5.q)=0 v(xarr.xcell8_6.q)=0 v(xarr.xcell8_7.q)=0 v(xarr.xcell8_8.q)=0 v(xarr.xcell8_9.q)=0 v(xarr.xcell8_10.q)=0 v(xarr.xcell8_11.q)=0 v(xarr.xcell8_12.q)=0 v(xarr.xcell8_13.q)=0 v(xarr.xcell8_14.q)=0 v(xarr.xcell8_15.q)=0
-.ic v(xarr.xcell9_0.q)=0 v(xarr.xcell9_1.q)=0 v(xarr.xcell9_2.q)=0 v(xarr.xcell9_3.q)=0 v(xarr.xcell9_4.q)=0 v(xarr.xcell9_5.q)=0 v(xarr.xcell9_6.q)=0 v(xarr.xcell9_7.q)=0 v(xarr.xcell9_8.q)=0 v(xarr.xcell9_9.q)=0 v(xarr.xcell9_10.q)=0 v(xarr.xcell9_11.q)=0 v(xarr.xcell9_12.q)=0 v(xarr.xcell9_13.q)=0 v(xarr.xcell9_14.q)=0 v(xarr.xcell9_15.q)=0
-.ic v(xarr.xcell10_0.q)=0 v(xarr.xcell10_1.q)=0 v(xarr.xcell10_2.q)=0 v(xarr.xcell10_3.q)=0 v(xarr.xcell10_4.q)=0 v(xarr.xcell10_5.q)=0 v(xarr.xcell10_6.q)=0 v(xarr.xcell10_7.q)=0 v(xarr.xcell10_8.q)=0 v(xarr.xcell10_9.q)=0 v(xarr.xcell10_10.q)=0 v(xarr.xcell10_11.q)=0 v(xarr.xcell10_12.q)=0 v(xarr.xcell10_13.q)=0 v(xarr.xcell10_14.q)=0 v(xarr.xcell10_15.q)=0
-.ic v(xarr.xcell11_0.q)=0 v(xarr.xcell11_1.q)=0 v(xarr.xcell11_2.q)=0 v(xarr.xcell11_3.q)=0 v(xarr.xcell11_4.q)=0 v(xarr.xcell11_5.q)=0 v(xarr.xcell11_6.q)=0 v(xarr.xcell11_7.q)=0 v(xarr.xcell11_8.q)=0 v(xarr.xcell11_9.q)=0 v(xarr.xcell11_10.q)=0 v(xarr.xcell11_11.q)=0 v(xarr.xcell11_12.q)=0 v(xarr.xcell11_13.q)=0 v(xarr.xcell11_14.q)=0 v(xarr.xcell11_15.q)=0
-.ic v(xarr.xcell12_0.q)=0 v(xarr.xcell12_1.q)=0 v(xarr.xcell12_2.q)=0 v(xarr.xcell12_3.q)=0 v(xarr.xcell12_4.q)=0 v(xarr.xcell12_5.q)=0 v(xarr.xcell12_6.q)=0 v(xarr.xcell12_7.q)=0 v(xarr.xcell12_8.q)=0 v(xarr.xcell12_9.q)=0 v(xarr.xcell12_10.q)=0 v(xarr.xcell12_11.q)=0 v(xarr.xcell12_12.q)=0 v(xarr.xcell12_13.q)=0 v(xarr.xcell12_14.q)=0 v(xarr.xcell12_15.q)=0
-.ic v(xarr.xcell13_0.q)=0 v(xarr.xcell13_1.q)=0 v(xarr.xcell13_2.q)=0 v(xarr.xcell13_3.q)=0 v(xarr.xcell13_4.q)=0 v(xarr.xcell13_5.q)=0 v(xarr.xcell13_6.q)=0 v(xarr.xcell13_7.q)=0 v(xarr.xcell13_8.q)=0 v(xarr.xcell13_9.q)=0 v(xarr.xcell13_10.q)=0 v(xarr.xcell13_11.q)=0 v(xarr.xcell13_12.q)=0 v(xarr.xcell13_13.q)=0 v(xarr.xcell13_14.q)=0 v(xarr.xcell13_15.q)=0
-.ic v(xarr.xcell14_0.q)=0 v(xarr.xcell14_1.q)=0 v(xarr.xcell14_2.q)=0 v(xarr.xcell14_3.q)=0 v(xarr.xcell14_4.q)=0 v(xarr.xcell14_5.q)=0 v(xarr.xcell14_6.q)=0 v(xarr.xcell14_7.q)=0 v(xarr.xcell14_8.q)=0 v(xarr.xcell14_9.q)=0 v(xarr.xcell14_10.q)=0 v(xarr.xcell14_11.q)=0 v(xarr.xcell14_12.q)=0 v(xarr.xcell14_13.q)=0 v(xarr.xcell14_14.q)=0 v(xarr.xcell14_15.q)=0
-.ic v(xarr.xcell15_0.q)=0 v(xarr.xcell15_1.q)=0 v(xarr.xcell15_2.q)=0 v(xarr.xcell15_3.q)=0 v(xarr.xcell15_4.q)=0 v(xarr.xcell15_5.q)=0 v(xarr.xcell15_6.q)=0 v(xarr.xcell15_7.q)=0 v(xarr.xcell15_8.q)=0 v(xarr.xcell15_9.q)=0 v(xarr.xcell15_10.q)=0 v(xarr.xcell15_11.q)=0 v(xarr.xcell15_12.q)=0 v(xarr.xcell15_13.q)=0 v(xarr.xcell15_14.q)=0 v(xarr.xcell15_15.q)=0
+.ic v(xarr.xcore.xcell0_0.q)=0 v(xarr.xcore.xcell0_1.q)=0 v(xarr.xcore.xcell0_2.q)=0 v(xarr.xcore.xcell0_3.q)=0 v(xarr.xcore.xcell0_4.q)=0 v(xarr.xcore.xcell0_5.q)=0 v(xarr.xcore.xcell0_6.q)=0 v(xarr.xcore.xcell0_7.q)=0 v(xarr.xcore.xcell0_8.q)=0 v(xarr.xcore.xcell0_9.q)=0 v(xarr.xcore.xcell0_10.q)=0 v(xarr.xcore.xcell0_11.q)=0 v(xarr.xcore.xcell0_12.q)=0 v(xarr.xcore.xcell0_13.q)=0 v(xarr.xcore.xcell0_14.q)=0 v(xarr.xcore.xcell0_15.q)=0
+.ic v(xarr.xcore.xcell1_0.q)=0 v(xarr.xcore.xcell1_1.q)=0 v(xarr.xcore.xcell1_2.q)=0 v(xarr.xcore.xcell1_3.q)=0 v(xarr.xcore.xcell1_4.q)=0 v(xarr.xcore.xcell1_5.q)=0 v(xarr.xcore.xcell1_6.q)=0 v(xarr.xcore.xcell1_7.q)=0 v(xarr.xcore.xcell1_8.q)=0 v(xarr.xcore.xcell1_9.q)=0 v(xarr.xcore.xcell1_10.q)=0 v(xarr.xcore.xcell1_11.q)=0 v(xarr.xcore.xcell1_12.q)=0 v(xarr.xcore.xcell1_13.q)=0 v(xarr.xcore.xcell1_14.q)=0 v(xarr.xcore.xcell1_15.q)=0
+.ic v(xarr.xcore.xcell2_0.q)=0 v(xarr.xcore.xcell2_1.q)=0 v(xarr.xcore.xcell2_2.q)=0 v(xarr.xcore.xcell2_3.q)=0 v(xarr.xcore.xcell2_4.q)=0 v(xarr.xcore.xcell2_5.q)=0 v(xarr.xcore.xcell2_6.q)=0 v(xarr.xcore.xcell2_7.q)=0 v(xarr.xcore.xcell2_8.q)=0 v(xarr.xcore.xcell2_9.q)=0 v(xarr.xcore.xcell2_10.q)=0 v(xarr.xcore.xcell2_11.q)=0 v(xarr.xcore.xcell2_12.q)=0 v(xarr.xcore.xcell2_13.q)=0 v(xarr.xcore.xcell2_14.q)=0 v(xarr.xcore.xcell2_15.q)=0
+.ic v(xarr.xcore.xcell3_0.q)=0 v(xarr.xcore.xcell3_1.q)=0 v(xarr.xcore.xcell3_2.q)=0 v(xarr.xcore.xcell3_3.q)=0 v(xarr.xcore.xcell3_4.q)=0 v(xarr.xcore.xcell3_5.q)=0 v(xarr.xcore.xcell3_6.q)=0 v(xarr.xcore.xcell3_7.q)=0 v(xarr.xcore.xcell3_8.q)=0 v(xarr.xcore.xcell3_9.q)=0 v(xarr.xcore.xcell3_10.q)=0 v(xarr.xcore.xcell3_11.q)=0 v(xarr.xcore.xcell3_12.q)=0 v(xarr.xcore.xcell3_13.q)=0 v(xarr.xcore.xcell3_14.q)=0 v(xarr.xcore.xcell3_15.q)=0
+.ic v(xarr.xcore.xcell4_0.q)=0 v(xarr.xcore.xcell4_1.q)=0 v(xarr.xcore.xcell4_2.q)=0 v(xarr.xcore.xcell4_3.q)=0 v(xarr.xcore.xcell4_4.q)=0 v(xarr.xcore.xcell4_5.q)=0 v(xarr.xcore.xcell4_6.q)=0 v(xarr.xcore.xcell4_7.q)=0 v(xarr.xcore.xcell4_8.q)=0 v(xarr.xcore.xcell4_9.q)=0 v(xarr.xcore.xcell4_10.q)=0 v(xarr.xcore.xcell4_11.q)=0 v(xarr.xcore.xcell4_12.q)=0 v(xarr.xcore.xcell4_13.q)=0 v(xarr.xcore.xcell4_14.q)=0 v(xarr.xcore.xcell4_15.q)=0
+.ic v(xarr.xcore.xcell5_0.q)=0 v(xarr.xcore.xcell5_1.q)=0 v(xarr.xcore.xcell5_2.q)=0 v(xarr.xcore.xcell5_3.q)=0 v(xarr.xcore.xcell5_4.q)=0 v(xarr.xcore.xcell5_5.q)=0 v(xarr.xcore.xcell5_6.q)=0 v(xarr.xcore.xcell5_7.q)=0 v(xarr.xcore.xcell5_8.q)=0 v(xarr.xcore.xcell5_9.q)=0 v(xarr.xcore.xcell5_10.q)=0 v(xarr.xcore.xcell5_11.q)=0 v(xarr.xcore.xcell5_12.q)=0 v(xarr.xcore.xcell5_13.q)=0 v(xarr.xcore.xcell5_14.q)=0 v(xarr.xcore.xcell5_15.q)=0
+.ic v(xarr.xcore.xcell6_0.q)=0 v(xarr.xcore.xcell6_1.q)=0 v(xarr.xcore.xcell6_2.q)=0 v(xarr.xcore.xcell6_3.q)=0 v(xarr.xcore.xcell6_4.q)=0 v(xarr.xcore.xcell6_5.q)=0 v(xarr.xcore.xcell6_6.q)=0 v(xarr.xcore.xcell6_7.q)=0 v(xarr.xcore.xcell6_8.q)=0 v(xarr.xcore.xcell6_9.q)=0 v(xarr.xcore.xcell6_10.q)=0 v(xarr.xcore.xcell6_11.q)=0 v(xarr.xcore.xcell6_12.q)=0 v(xarr.xcore.xcell6_13.q)=0 v(xarr.xcore.xcell6_14.q)=0 v(xarr.xcore.xcell6_15.q)=0
+.ic v(xarr.xcore.xcell7_0.q)=0 v(xarr.xcore.xcell7_1.q)=0 v(xarr.xcore.xcell7_2.q)=0 v(xarr.xcore.xcell7_3.q)=0 v(xarr.xcore.xcell7_4.q)=0 v(xarr.xcore.xcell7_5.q)=0 v(xarr.xcore.xcell7_6.q)=0 v(xarr.xcore.xcell7_7.q)=0 v(xarr.xcore.xcell7_8.q)=0 v(xarr.xcore.xcell7_9.q)=0 v(xarr.xcore.xcell7_10.q)=0 v(xarr.xcore.xcell7_11.q)=0 v(xarr.xcore.xcell7_12.q)=0 v(xarr.xcore.xcell7_13.q)=0 v(xarr.xcore.xcell7_14.q)=0 v(xarr.xcore.xcell7_15.q)=0
+.ic v(xarr.xcore.xcell8_0.q)=0 v(xarr.xcore.xcell8_1.q)=0 v(xarr.xcore.xcell8_2.q)=0 v(xarr.xcore.xcell8_3.q)=0 v(xarr.xcore.xcell8_4.q)=0 v(xarr.xcore.xcell8_5.q)=0 v(xarr.xcore.xcell8_6.q)=0 v(xarr.xcore.xcell8_7.q)=0 v(xarr.xcore.xcell8_8.q)=0 v(xarr.xcore.xcell8_9.q)=0 v(xarr.xcore.xcell8_10.q)=0 v(xarr.xcore.xcell8_11.q)=0 v(xarr.xcore.xcell8_12.q)=0 v(xarr.xcore.xcell8_13.q)=0 v(xarr.xcore.xcell8_14.q)=0 v(xarr.xcore.xcell8_15.q)=0
+.ic v(xarr.xcore.xcell9_0.q)=0 v(xarr.xcore.xcell9_1.q)=0 v(xarr.xcore.xcell9_2.q)=0 v(xarr.xcore.xcell9_3.q)=0 v(xarr.xcore.xcell9_4.q)=0 v(xarr.xcore.xcell9_5.q)=0 v(xarr.xcore.xcell9_6.q)=0 v(xarr.xcore.xcell9_7.q)=0 v(xarr.xcore.xcell9_8.q)=0 v(xarr.xcore.xcell9_9.q)=0 v(xarr.xcore.xcell9_10.q)=0 v(xarr.xcore.xcell9_11.q)=0 v(xarr.xcore.xcell9_12.q)=0 v(xarr.xcore.xcell9_13.q)=0 v(xarr.xcore.xcell9_14.q)=0 v(xarr.xcore.xcell9_15.q)=0
+.ic v(xarr.xcore.xcell10_0.q)=0 v(xarr.xcore.xcell10_1.q)=0 v(xarr.xcore.xcell10_2.q)=0 v(xarr.xcore.xcell10_3.q)=0 v(xarr.xcore.xcell10_4.q)=0 v(xarr.xcore.xcell10_5.q)=0 v(xarr.xcore.xcell10_6.q)=0 v(xarr.xcore.xcell10_7.q)=0 v(xarr.xcore.xcell10_8.q)=0 v(xarr.xcore.xcell10_9.q)=0 v(xarr.xcore.xcell10_10.q)=0 v(xarr.xcore.xcell10_11.q)=0 v(xarr.xcore.xcell10_12.q)=0 v(xarr.xcore.xcell10_13.q)=0 v(xarr.xcore.xcell10_14.q)=0 v(xarr.xcore.xcell10_15.q)=0
+.ic v(xarr.xcore.xcell11_0.q)=0 v(xarr.xcore.xcell11_1.q)=0 v(xarr.xcore.xcell11_2.q)=0 v(xarr.xcore.xcell11_3.q)=0 v(xarr.xcore.xcell11_4.q)=0 v(xarr.xcore.xcell11_5.q)=0 v(xarr.xcore.xcell11_6.q)=0 v(xarr.xcore.xcell11_7.q)=0 v(xarr.xcore.xcell11_8.q)=0 v(xarr.xcore.xcell11_9.q)=0 v(xarr.xcore.xcell11_10.q)=0 v(xarr.xcore.xcell11_11.q)=0 v(xarr.xcore.xcell11_12.q)=0 v(xarr.xcore.xcell11_13.q)=0 v(xarr.xcore.xcell11_14.q)=0 v(xarr.xcore.xcell11_15.q)=0
+.ic v(xarr.xcore.xcell12_0.q)=0 v(xarr.xcore.xcell12_1.q)=0 v(xarr.xcore.xcell12_2.q)=0 v(xarr.xcore.xcell12_3.q)=0 v(xarr.xcore.xcell12_4.q)=0 v(xarr.xcore.xcell12_5.q)=0 v(xarr.xcore.xcell12_6.q)=0 v(xarr.xcore.xcell12_7.q)=0 v(xarr.xcore.xcell12_8.q)=0 v(xarr.xcore.xcell12_9.q)=0 v(xarr.xcore.xcell12_10.q)=0 v(xarr.xcore.xcell12_11.q)=0 v(xarr.xcore.xcell12_12.q)=0 v(xarr.xcore.xcell12_13.q)=0 v(xarr.xcore.xcell12_14.q)=0 v(xarr.xcore.xcell12_15.q)=0
+.ic v(xarr.xcore.xcell13_0.q)=0 v(xarr.xcore.xcell13_1.q)=0 v(xarr.xcore.xcell13_2.q)=0 v(xarr.xcore.xcell13_3.q)=0 v(xarr.xcore.xcell13_4.q)=0 v(xarr.xcore.xcell13_5.q)=0 v(xarr.xcore.xcell13_6.q)=0 v(xarr.xcore.xcell13_7.q)=0 v(xarr.xcore.xcell13_8.q)=0 v(xarr.xcore.xcell13_9.q)=0 v(xarr.xcore.xcell13_10.q)=0 v(xarr.xcore.xcell13_11.q)=0 v(xarr.xcore.xcell13_12.q)=0 v(xarr.xcore.xcell13_13.q)=0 v(xarr.xcore.xcell13_14.q)=0 v(xarr.xcore.xcell13_15.q)=0
+.ic v(xarr.xcore.xcell14_0.q)=0 v(xarr.xcore.xcell14_1.q)=0 v(xarr.xcore.xcell14_2.q)=0 v(xarr.xcore.xcell14_3.q)=0 v(xarr.xcore.xcell14_4.q)=0 v(xarr.xcore.xcell14_5.q)=0 v(xarr.xcore.xcell14_6.q)=0 v(xarr.xcore.xcell14_7.q)=0 v(xarr.xcore.xcell14_8.q)=0 v(xarr.xcore.xcell14_9.q)=0 v(xarr.xcore.xcell14_10.q)=0 v(xarr.xcore.xcell14_11.q)=0 v(xarr.xcore.xcell14_12.q)=0 v(xarr.xcore.xcell14_13.q)=0 v(xarr.xcore.xcell14_14.q)=0 v(xarr.xcore.xcell14_15.q)=0
+.ic v(xarr.xcore.xcell15_0.q)=0 v(xarr.xcore.xcell15_1.q)=0 v(xarr.xcore.xcell15_2.q)=0 v(xarr.xcore.xcell15_3.q)=0 v(xarr.xcore.xcell15_4.q)=0 v(xarr.xcore.xcell15_5.q)=0 v(xarr.xcore.xcell15_6.q)=0 v(xarr.xcore.xcell15_7.q)=0 v(xarr.xcore.xcell15_8.q)=0 v(xarr.xcore.xcell15_9.q)=0 v(xarr.xcore.xcell15_10.q)=0 v(xarr.xcore.xcell15_11.q)=0 v(xarr.xcore.xcell15_12.q)=0 v(xarr.xcore.xcell15_13.q)=0 v(xarr.xcore.xcell15_14.q)=0 v(xarr.xcore.xcell15_15.q)=0
 .ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
 
 * output loads
@@ -132,7 +136,7 @@ set num_threads=1
 shell echo 'puts [open start.ms w] [clock milliseconds]' | tclsh
 
 save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xarr.wl0) v(xarr.wl15) v(xarr.sae) v(xarr.bl0) v(xarr.blb0) v(xarr.xcell0_0.q)
++ v(xarr.wl0) v(xarr.wl15) v(xarr.xcols.sae) v(xarr.bl0) v(xarr.blb0) v(xarr.xcore.xcell0_0.q)
 tran 0.5n 1495n
 
 let vsup = -10
@@ -245,7 +249,7 @@ foreach start 360 680 1000
   let tw = -10
   meas tran tw trig v(clk) val=$&vhalf rise=1 td=$&tedge targ v(xarr.wl0) val=$&vhalf rise=1 td=$&tedge
   let tsae = -10
-  meas tran tsae when v(xarr.sae)=$&vhalf rise=1 td=$&tedge
+  meas tran tsae when v(xarr.xcols.sae)=$&vhalf rise=1 td=$&tedge
   if tw < -5
     let errors = errors + 1
   end
@@ -298,7 +302,7 @@ end
 
 * cell (0,0) flips from 0 to 1 in the write at 200 ns
 let t_flip = -10
-meas tran t_flip trig v(xarr.wl0) val=$&vhalf rise=1 td=199n targ v(xarr.xcell0_0.q) val=$&vhalf rise=1 td=199n
+meas tran t_flip trig v(xarr.wl0) val=$&vhalf rise=1 td=199n targ v(xarr.xcore.xcell0_0.q) val=$&vhalf rise=1 td=199n
 if t_flip < -5
   let errors = errors + 1
   let t_flip = 1

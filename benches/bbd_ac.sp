@@ -16,8 +16,9 @@
 .param n_bias=11
 .csparam t_apply_end={tedge + n_bias*100n}
 
-* The trapezoidal rule rings on the 0.3 ns well sections once the step grows to 10 ns, which showed
-* up as a false 5 mV excursion 2.5 us after the edge, so the step runs with Gear integration.
+* The trapezoidal rule rang on the RC sections of an earlier well model once the step grew to
+* 10 ns, which showed up as a false 5 mV excursion 2.5 us after the edge, so the step runs with
+* Gear integration.
 .option method=gear
 
 * Every operating point must keep the nodesets' checkerboard. gmin stepping and source stepping
@@ -106,23 +107,23 @@ Xc13 bit bit wl vdda vss vpw bitcell
 Xc14 bit bit wl vdda vss vpw bitcell
 Xc15 bit bit wl vdda vss vpw bitcell
 .ends
-Xwell vpw pw0 pw1 pw2 pw3 vdd pwell
-Xrow0 vdd vss vdd vss pw0 row_even
-Xrow1 vdd vss vdd vss pw0 row_odd
-Xrow2 vdd vss vdd vss pw0 row_even
-Xrow3 vdd vss vdd vss pw0 row_odd
-Xrow4 vdd vss vdd vss pw1 row_even
-Xrow5 vdd vss vdd vss pw1 row_odd
-Xrow6 vdd vss vdd vss pw1 row_even
-Xrow7 vdd vss vdd vss pw1 row_odd
-Xrow8 vdd vss vdd vss pw2 row_even
-Xrow9 vdd vss vdd vss pw2 row_odd
-Xrow10 vdd vss vdd vss pw2 row_even
-Xrow11 vdd vss vdd vss pw2 row_odd
-Xrow12 vdd vss vdd vss pw3 row_even
-Xrow13 vdd vss vdd vss pw3 row_odd
-Xrow14 vdd vss vdd vss pw3 row_even
-Xrow15 vdd vss vdd vss pw3 row_odd
+Xwell vpw well vdd pwell
+Xrow0 vdd vss vdd vss well row_even
+Xrow1 vdd vss vdd vss well row_odd
+Xrow2 vdd vss vdd vss well row_even
+Xrow3 vdd vss vdd vss well row_odd
+Xrow4 vdd vss vdd vss well row_even
+Xrow5 vdd vss vdd vss well row_odd
+Xrow6 vdd vss vdd vss well row_even
+Xrow7 vdd vss vdd vss well row_odd
+Xrow8 vdd vss vdd vss well row_even
+Xrow9 vdd vss vdd vss well row_odd
+Xrow10 vdd vss vdd vss well row_even
+Xrow11 vdd vss vdd vss well row_odd
+Xrow12 vdd vss vdd vss well row_even
+Xrow13 vdd vss vdd vss well row_odd
+Xrow14 vdd vss vdd vss well row_even
+Xrow15 vdd vss vdd vss well row_odd
 
 * The checkerboard is set at top level, because a .nodeset inside a subcircuit is ignored and
 * left every cell balanced at q = qb in the first cut of this bench.
@@ -194,7 +195,7 @@ Xrow15 vdd vss vdd vss pw3 row_odd
 .control
 set num_threads=1
 optran 1 0 0 100n 20u 0
-save v(vpw) v(out) v(pw3) v(vbbref) i(vprobe) i(vsense) i(vref) i(viota)
+save v(vpw) v(out) v(well) v(vbbref) i(vprobe) i(vsense) i(vref) i(viota)
 + v(xrow0.xc0.q) v(xrow0.xc0.qb) v(xrow0.xc1.q) v(xrow0.xc1.qb)
 + v(xrow15.xc0.q) v(xrow15.xc0.qb) v(xrow15.xc1.q) v(xrow15.xc1.qb)
 let vsup = @vdd[dc]
@@ -230,7 +231,7 @@ end
 
 * operating point with no code asserted
 op
-let vpw_none_mv = 1000 * v(pw3)
+let vpw_none_mv = 1000 * v(well)
 
 * The AC analyses below solve the same operating points again with the same settings, so the
 * array load is checked once for each code, here and after each op.
@@ -253,7 +254,7 @@ foreach code rbb zbb fbb
     echo "ERROR: the array load lost its checkerboard in the operating point of $code"
     let missing = missing + 1
   end
-  let tap_err_$code = 1000 * (v(pw3) - (vn + level_$code * (vr - vn)))
+  let tap_err_$code = 1000 * (v(well) - (vn + level_$code * (vr - vn)))
   let iq_$code = 1e6 * i(vsense)
   let iota_$code = 1e6 * i(viota)
   let ladder_$code = -1e6 * i(vref)
@@ -323,13 +324,13 @@ foreach direction down up
 
   * code edge, equal to .param tedge
   let tedge = 0.2e-6
-  let final = v(pw3)[length(v(pw3)) - 1]
+  let final = v(well)[length(v(well)) - 1]
   let level_after = level_rbb
   if $sourcing = 0
     let level_after = level_fbb
   end
   let target_level = vn + level_after * (vr - vn)
-  let deviation = abs(v(pw3) - final)
+  let deviation = abs(v(well) - final)
   let t5_s = -1
   let t25_s = -1
   meas tran t5_s when deviation=0.005 cross=last
@@ -347,9 +348,9 @@ foreach direction down up
     let t_settle_25mv_us = t_settle_25mv_us_$direction
   end
 
-  * far well section at the end of the apply step, against its final level
+  * well at the end of the apply step, against its final level
   let vpw_apply = 1e30
-  meas tran vpw_apply find v(pw3) at=$&t_apply_end
+  meas tran vpw_apply find v(well) at=$&t_apply_end
   if vpw_apply gt 1e29
     echo "ERROR: p-well at the end of the apply step not measured"
     let missing = missing + 1
@@ -359,9 +360,9 @@ foreach direction down up
     let vpw_apply_err_mv = vpw_apply_err_mv_$direction
   end
 
-  * Held data, rows nearest (0) and farthest (15) from the well contact: each checked cell
+  * Held data, first (0) and last (15) rows: each checked cell
   * must hold its checkerboard value by half the supply, before the step and at the end.
-  let last = length(v(pw3)) - 1
+  let last = length(v(well)) - 1
   let margin_near0 = v(xrow0.xc0.qb) - v(xrow0.xc0.q)
   let margin_near1 = v(xrow0.xc1.q) - v(xrow0.xc1.qb)
   let margin_far1 = v(xrow15.xc0.q) - v(xrow15.xc0.qb)

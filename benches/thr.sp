@@ -282,7 +282,7 @@ while k < 2
     * Stage 0: points until the ramp zero is bracketed by two linear points less than 15 %
     * apart and the decision by a low and a high one. The ramp zero is estimated along the
     * secant of the last two differences (or taken as the target after one point), held within
-    * 0.7 to 1.4 times the target.
+    * a quarter of the target and four times it.
     if stage = 0
       let ramp_ok = 0
       if have_below and have_above
@@ -310,11 +310,11 @@ while k < 2
             let z_est = i_now - f_now * (i_now - i_prev) / (f_now - f_prev)
           end
         end
-        if z_est < 0.7 * target
-          let z_est = 0.7 * target
+        if z_est < 0.25 * target
+          let z_est = 0.25 * target
         end
-        if z_est > 1.4 * target
-          let z_est = 1.4 * target
+        if z_est > 4 * target
+          let z_est = 4 * target
         end
         if ramp_ok
           * the decision lies beyond the ramp bracket: 5 % past the nearest decision

@@ -6,6 +6,9 @@
 .include ../cells/sa.spice
 .include ../cells/rowdec.spice
 .include ../cells/ctrl.spice
+.include ../cells/core.spice
+.include ../cells/column.spice
+.include ../cells/columns.spice
 .include ../cells/pwell.spice
 .include ../cells/array.spice
 .include ../cells/replica.spice

@@ -221,3 +221,101 @@ prefixed R2 to set them apart from the first table.
        and its bin was right at every corner (0.5 V steps at ss, -40 C, 1.62 V and fs from
        FBB to RBB and at ff, -40 C, 1.98 V and sf from RBB to FBB; 0.25 V steps at the other
        eleven points).
+
+Third and fourth rounds
+-----------------------
+
+With both configurations signed off, the landed netlists, logs, benches, model and flow were read
+once more (third round), and then the plan for the drawn array and driver and for the
+delay-monitor variant (fourth round). The rows below are the findings of those rounds that bear on
+the drawn macro, prefixed R3 and R4 with the review's own numbers. "signoff sim" runs used
+``signoff sim signoff/sram_abb.toml BENCH`` at the point given, on the extracted lmon_core;
+"debug deck" runs are copies of a signoff run deck with changed saves or options, run outside the
+project with the same kit files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and its result
+   * - R3.18
+     - At ss, 85 C, 1.62 V the whole macro binned a 32.1 nA die nominal while thr put the lo
+       trip at 34.03 nA; the macro's ramps ended the window with rep1 3.3 mV above ref3 and
+       thr's 8.7 mV below it.
+     - medium
+     - Two differences between the benches were found, both in top. (1) At the operating
+       point the sequencer's d_cosim outputs are still 0, so int_rst was low and the four
+       integrators sat at vdd; the reset 1.5 ns later discharged them and pulled the mirror
+       gates iref and rep down by 70 mV, and at the first window they were still 18 and 28 mV
+       short and rising. top now starts the integrators at 0 V by .ic, as the sequencer's reset
+       holds them. (2) Device bypass held the mirror outputs at stale currents and slowed
+       every ramp by 7 %; top now runs without it. thr's stimulus needed no change.
+     - Debug decks of top's first wake at ss, 85 C, 1.62 V against thr's first transient at
+       the same die (32.0 nA): end-of-window rep1 - ref3 of +5.1 mV as landed, -7.6 mV with
+       the .ic, -8.22 mV with the .ic and default tolerances, -8.24 mV with the .ic and no
+       bypass, against -8.24 mV in thr. The run without bypass took 323 s for the first 7 us
+       against 305 s with it. Then, on the redrawn monitor (R3.20), thr puts the lo trip at
+       31.62 nA there, and top with its first die at 0.970 and 1.030 times that (dvg_first,
+       30.68 and 32.58 nA) bins them slow (FBB) and nominal, each by its side; its
+       end-of-window rep1 - ref3 differs from thr's interpolated one by 0.04 and 0.02 mV, or
+       0.05 and 0.03 % of the replica current (signoff sim of both benches). The corner's own
+       typical die (32.12 nA) now bins slow.
+   * - R3.19
+     - thr's two interpolation points both lay above I_LO, and the lo ramp difference is
+       concave in the replica current, so the interpolated zero landed 4 to 20 % from the
+       decision, the figure lo_decision_shift_pct measured the search, and the search took 17
+       to 19 transients.
+     - low
+     - thr brackets the ramp zero with one point on each side, less than 15 % apart, and a
+       decision low and high, then halves the decision's bracket to 0.65 %. The figure is
+       renamed lo_cmp_shift_pct (and hi_): the comparator's decision against the ramp zero.
+       thr prints the points it took for each threshold.
+     - On the landed monitor (signoff sim): at tt, 27 C, 1.8 V the trips moved from 33.79 and
+       300.75 nA to 33.66 and 302.10 nA (-0.38 and +0.45 %) and the transients from 17 to 14;
+       at ff, 85 C, 1.98 V the hi trip moved from 300.99 to 300.91 nA and the transients from
+       23 to 16, but the lo trip from 32.15 to 33.25 nA. There the comparator's decision is not
+       monotonic in the replica current over 32.5 to 33.4 nA (a debug deck of the same run:
+       high at 32.55, low at 32.92, high at 33.35 nA), so the two searches, which probe
+       different currents, stop on different sides of that band, and the lo trip there is
+       defined to about 1.5 %. On the redrawn monitor thr takes 15 transients at tt and at ss,
+       85 C, 1.62 V and 17 at ff, 85 C, 1.98 V with high passives.
+   * - R3.20
+     - Extracted couplings that the schematic lacks: the replica's source strap 18.7 fF onto
+       the mirror gate rep, cmp_en 8.48 fF onto ref1, int_rst 4.26 fF onto rep1 against
+       2.45 fF onto ref3, the integrating tracks side by side at about 16 fF.
+     - medium
+     - The channel in layout/lmon_core.tcl carries a vss track on each side of every
+       integrating node and of rep; int_rst leaves the capacitor array at its left end, clear
+       of the node buses, with vss lines on metal1 beside the reset line and on metal2 over
+       it; the replica's drains go up to the rep bus on metal2, each source column has a vssrep
+       line on metal2 above it, and the unit devices carry no metal1 over their drains.
+     - Extracted lmon_core, before and after: int_rst onto rep1, rep3, ref3, ref1 4.26, 1.68,
+       2.45, 0.31 fF became 0.25, 0.76, 0.80, 0.25 fF (3.0 and 3.2 to 1); cmp_en 0.53, 1.19,
+       1.98, 8.48 fF became 0.47, 1.10, 0.97, 0.33 fF; hi onto rep 4.11 fF became 0.002 fF;
+       rep1 to rep3 16.3 fF became 9.8 fF (the rest inside the mirror and the capacitor array);
+       the source strap onto rep 18.7 fF became 10.2 fF, most of it now inside the unit devices
+       (their contacts and local interconnect). thr's settle_err_pct went from 6.6 to 5.7 % at
+       tt and from 11.9 to 6.0 % at ff, 85 C, 1.98 V with high passives, still above the 2 %
+       budget: the pre-bias holds rep 4 % below I_LO (prebias_err_pct -4.0 % at tt) and the
+       source node still discharges through the replica when the footer turns on. With the
+       int_rst kick balanced the lo trip fell from 33.66 to 32.01 nA at tt and is 28.64 nA
+       (14.1 %) at ff, 85 C, 1.98 V with high passives, because the comparator's own decision
+       shift (lo_cmp_shift_pct -5.4 and -14.1 %) is no longer offset by the kick. Every trip
+       stays within the 30 % rows; budget_mirror_settling and budget_cmp_kickback stay in
+       signoff/pending with these figures.
+   * - R4.27
+     - bbd_ac stepped only from FBB to RBB, where the OTA's second stage sinks the well
+       current, never the slow sourcing direction.
+     - medium
+     - bbd_ac steps from FBB to RBB and then from RBB to FBB into the same load, each with
+       its settling time, its error at the end of the apply step and the held-data check of
+       the first and last rows; t_settle_us, vpw_apply_err_mv and held_ok are the worse of the
+       two.
+     - bbd_ac at tt, 27 C, 1.8 V (signoff sim): 0.764 us down and 0.736 us up against the
+       1.1 us of N_BIAS, 0.09 and 0.42 mV from the final level at the end of the apply step,
+       data held in both. Every corner runs in CI through bias_driver_phase_margin and
+       bias_step_holds_data.

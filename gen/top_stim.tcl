@@ -94,8 +94,8 @@ foreach word [top::start_words] {
     set qbs {}
     for {set bit 0} {$bit < 16} {incr bit} {
         set one [expr {($word >> $bit) & 1}]
-        lappend qs "v(xdut.xarray.xcell${row}_$bit.q)=[expr {$one ? "{vdd}" : "0"}]"
-        lappend qbs "v(xdut.xarray.xcell${row}_$bit.qb)=[expr {$one ? "0" : "{vdd}"}]"
+        lappend qs "v(xdut.xarray.xcore.xcell${row}_$bit.q)=[expr {$one ? "{vdd}" : "0"}]"
+        lappend qbs "v(xdut.xarray.xcore.xcell${row}_$bit.qb)=[expr {$one ? "0" : "{vdd}"}]"
     }
     puts $out ".ic [join [lrange $qs 0 7]]\n+ [join [lrange $qs 8 end]]"
     puts $out ".ic [join [lrange $qbs 0 7]]\n+ [join [lrange $qbs 8 end]]"

@@ -1,21 +1,5 @@
 # Column periphery with its control (cells/columns.spice): sixteen columns at the array's
 # pitch, the access control below them, and the channel that joins the two
-#
-# Run by make periph-layout in Magic with the sky130A tech, from the folder that receives the
-# GDS. The floorplan comes from layout/array_plan.tcl, or from the file in ARRAY_PLAN.
-
-namespace eval periph {
-    variable here [file dirname [file normalize [info script]]]
-}
-
-foreach file {draw periph column ctrl} {
-    source [file join $periph::here $file.tcl]
-}
-if {[info exists ::env(ARRAY_PLAN)] && $::env(ARRAY_PLAN) ne ""} {
-    source $::env(ARRAY_PLAN)
-} else {
-    source [file join $periph::here array_plan.tcl]
-}
 
 proc periph::columns {} {
     variable column_ports
@@ -38,6 +22,7 @@ proc periph::columns {} {
     # Floorplan: the control's pulse outputs rise left of column 0 (x = 0), so the control
     # starts left of the columns by its first cells; the channel lies between the two.
     set x_ctrl [expr {-ceil([dict get $ctrl_ports sae] + 1.5)}]
+    variable ctrl_x $x_ctrl
     set track_pitch 0.8
     set y_track0 [expr {$ctrl_height + 0.8}]
     set y_q_via [expr {$y_track0 + ($count - 1) * $track_pitch + 1.2}]
@@ -127,15 +112,3 @@ proc periph::columns {} {
     variable columns_outline [list $x_ctrl 0 [expr {max($right, $x_ctrl + [dict get $ctrl_ports width])}] $top]
 }
 
-periph::columns
-
-# Outlines go in last: reading the kit cells halves Magic's grid, and a FIXED_BBOX set
-# before that would not follow.
-foreach {cell outline} [list column [dict get $periph::column_ports outline] \
-        ctrl [dict get $periph::ctrl_ports outline] columns $periph::columns_outline] {
-    load $cell
-    box values {*}[lmap value $outline { lmon::um $value }]
-    property FIXED_BBOX [box values]
-    gds write $cell.gds
-}
-quit -noprompt

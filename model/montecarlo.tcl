@@ -107,3 +107,49 @@ proc lmonmc::table {dies edges} {
     }
     return $rows
 }
+
+# Share of misbinned dies by distance from one threshold, in percent of its current. dies are
+# {{current model_bin true_bin} ...}, edges the distance limits in percent, rising; dies outside
+# the first and last edge are left out. Returns {{low high count misbinned} ...}.
+proc lmonmc::distance_table {dies threshold edges} {
+    if {![string is double -strict $threshold] || $threshold <= 0} {
+        error "lmonmc: threshold '$threshold' is not a positive number"
+    }
+    if {[llength $edges] < 2} {
+        error "lmonmc: distance table needs two edges or more"
+    }
+    set previous {}
+    foreach edge $edges {
+        if {![string is double -strict $edge] || ($previous ne {} && $edge <= $previous)} {
+            error "lmonmc: distance edges are not rising numbers"
+        }
+        set previous $edge
+    }
+    set ranges [expr {[llength $edges] - 1}]
+    for {set k 0} {$k < $ranges} {incr k} {
+        set count($k) 0
+        set wrong($k) 0
+    }
+    foreach die $dies {
+        if {[llength $die] != 3} {
+            error "lmonmc: die '$die' does not hold current and two bins"
+        }
+        lassign $die current model truth
+        if {![string is double -strict $current]} {
+            error "lmonmc: current '$current' is not a number"
+        }
+        set distance [expr {100.0 * ($current / $threshold - 1.0)}]
+        for {set k 0} {$k < $ranges} {incr k} {
+            if {$distance >= [lindex $edges $k] && $distance < [lindex $edges [expr {$k + 1}]]} {
+                incr count($k)
+                if {$model ne $truth} { incr wrong($k) }
+                break
+            }
+        }
+    }
+    set rows {}
+    for {set k 0} {$k < $ranges} {incr k} {
+        lappend rows [list [lindex $edges $k] [lindex $edges [expr {$k + 1}]] $count($k) $wrong($k)]
+    }
+    return $rows
+}

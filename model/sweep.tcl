@@ -11,8 +11,13 @@ source [file join $root model montecarlo.tcl]
 set command "make sweep"
 set seed 1
 set dies_per_condition 2000
-set mirror_samples 40
-set comparator_samples 24
+set mirror_samples 100
+set comparator_samples 100
+
+# dies placed evenly in log current within 30 % of each threshold, at every condition
+set dense_per_threshold 400
+set dense_span 0.3
+set distance_edges {-30 -20 -10 -5 -2 0 2 5 10 20 30}
 
 # tt at its own point and at the four temperature and supply ends; ss and ff give the die spread
 set conditions {
@@ -122,9 +127,15 @@ if {[catch {
     set library [lmondecks::read_file [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
     set kit [lmondecks::subcircuits $library {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1
         sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand3_1 sky130_fd_sc_hd__buf_2}]
-    set cells "* schematics and kit cells of the mismatch decks\n$kit"
+    # The pieces are extracted from the drawn monitor, so that the mismatch acts on the devices
+    # and wiring that thr simulates.
+    note "mismatch: signoff extract of replica, mirror and cmp"
+    if {[catch {exec signoff extract signoff/lmon_core.toml replica mirror cmp 2>@1} message]} {
+        error "signoff extract failed: $message"
+    }
+    set cells "* extracted pieces and kit cells of the mismatch decks\n$kit"
     foreach cell {replica mirror cmp} {
-        append cells [lmondecks::read_file [file join $root cells $cell.spice]] \n
+        append cells [lmondecks::read_file [file join $root build extracted $cell.spice]] \n
     }
     lmondecks::write_file [file join $work cells.spice] $cells
     lmondecks::write_file [file join $work header.spice] [lmondecks::header $pdk tt 27 1.8 1 $seed]
@@ -200,19 +211,39 @@ if {[catch {
         set dies_path [file join $work dies_$name.txt]
         set out_path [file join $work out_$name.txt]
         set channel [open $dies_path w]
+        # Spread dies, then dies near each threshold, placed by the replica's weak-inversion slope
+        # from the typical die (100 nA at tt), then the ss and ff dies without mismatch.
+        set thermal [expr {8.617333e-5 * ($temp + 273.15)}]
+        set slope [expr {[dict get $fit($name) n_slope] * $thermal}]
+        set shifts {}
         for {set k 0} {$k < $dies_per_condition} {incr k} {
-            set line [list $index [format %.6e [lmonmc::split_normal $sigma_fast $sigma_slow]]]
+            lappend shifts spread [lmonmc::split_normal $sigma_fast $sigma_slow]
+        }
+        foreach side {lo hi} threshold [list $lmonmc::i_lo $lmonmc::i_hi] {
+            for {set k 0} {$k < $dense_per_threshold} {incr k} {
+                set fraction [expr {($k + 0.5) / $dense_per_threshold}]
+                set target [expr {$threshold * exp(log(1.0 - $dense_span)
+                    + $fraction * (log(1.0 + $dense_span) - log(1.0 - $dense_span)))}]
+                lappend shifts $side [expr {$slope * log(100e-9 / $target)}]
+            }
+        }
+        lappend shifts ss [expr {3.0 * $sigma_slow}] ff [expr {-3.0 * $sigma_fast}]
+        foreach {population shift} $shifts {
+            set line [list $index [format %.6e $shift]]
             foreach gain {rep1 rep3 ref3 ref1} {
-                lappend line [format %.6e [expr {$sigma_gain($gain) * [lmonmc::normal]}]]
+                set draw [expr {$population in {ss ff} ? 0.0 : $sigma_gain($gain) * [lmonmc::normal]}]
+                lappend line [format %.6e $draw]
             }
             foreach side {lo hi} {
-                lappend line [format %.6e [expr {$sigma_offset($side) * [lmonmc::normal]}]]
+                set draw [expr {$population in {ss ff} ? 0.0 : $sigma_offset($side) * [lmonmc::normal]}]
+                lappend line [format %.6e $draw]
             }
             puts $channel [join $line]
-            set condition_of($index) $condition
+            set population_of($index) $population
             incr index
         }
         close $channel
+        set expected [expr {$dies_per_condition + 2 * $dense_per_threshold + 2}]
         set vgrep [lmondecks::vgrep_typical $vgrep_include $temp]
         note "icarus: $dies_per_condition dies at $process, $temp C, $vdd V (vgrep [format %.4f $vgrep] V)"
         set plusargs [lmonfit::plusargs $fit($name)]
@@ -220,8 +251,8 @@ if {[catch {
                 +vgrep=$vgrep +temp_c=$temp +vdd=$vdd {*}$plusargs 2>@1} message]} {
             error "vvp at $name: $message"
         }
-        if {[lmonfit::figure $message dies_done] != $dies_per_condition} {
-            error "vvp at $name ran [lmonfit::figure $message dies_done] of $dies_per_condition dies"
+        if {[lmonfit::figure $message dies_done] != $expected} {
+            error "vvp at $name ran [lmonfit::figure $message dies_done] of $expected dies"
         }
         foreach line [split [lmondecks::read_file $dies_path] \n] {
             if {[llength $line] == 8} { set die_shift([lindex $line 0]) [lindex $line 1] }
@@ -232,7 +263,7 @@ if {[catch {
             }
             lassign $line die current bin lo hi i_lo_trip i_hi_trip
             lappend results [list $die $name $temp $vdd $die_shift($die) $current $bin [lmonmc::true_bin $current] \
-                $lo $hi $i_lo_trip $i_hi_trip]
+                $lo $hi $i_lo_trip $i_hi_trip $population_of($die)]
         }
     }
 } message]} {
@@ -243,35 +274,52 @@ if {[catch {
 if {[catch {
 # per-die results
 set csv [open [file join $work dies.csv] w]
-puts $csv "die,condition,temp_c,vdd_v,dvt_v,i_true_a,model_bin,true_bin,lo,hi,i_lo_trip_a,i_hi_trip_a,misbinned"
+puts $csv "die,condition,temp_c,vdd_v,dvt_v,i_true_a,model_bin,true_bin,lo,hi,i_lo_trip_a,i_hi_trip_a,population,misbinned"
 set table_dies {}
+set near(lo) {}
+set near(hi) {}
 set per_condition [dict create]
 set wrong_condition [dict create]
 set invalid [dict create]
-foreach result $results {
-    lassign $result die name temp vdd shift current bin truth lo hi i_lo_trip i_hi_trip
-    puts $csv [join [list $die $name $temp $vdd $shift $current $bin $truth $lo $hi $i_lo_trip $i_hi_trip \
-        [expr {$bin ne $truth}]] ,]
-    lappend table_dies [list $current $bin $truth]
-    dict incr per_condition $name
-    if {$bin ne $truth} { dict incr wrong_condition $name }
-    if {$bin eq "11"} { dict incr invalid $name }
-}
-close $csv
-
-# summary
-set total [llength $results]
+set total 0
 set wrong 0
 foreach result $results {
-    if {[lindex $result 6] ne [lindex $result 7]} { incr wrong }
+    lassign $result die name temp vdd shift current bin truth lo hi i_lo_trip i_hi_trip population
+    puts $csv [join [list $die $name $temp $vdd $shift $current $bin $truth $lo $hi $i_lo_trip $i_hi_trip \
+        $population [expr {$bin ne $truth}]] ,]
+    switch -- $population {
+        spread {
+            lappend table_dies [list $current $bin $truth]
+            dict incr per_condition $name
+            incr total
+            if {$bin ne $truth} {
+                dict incr wrong_condition $name
+                incr wrong
+            }
+            if {$bin eq "11"} { dict incr invalid $name }
+        }
+        lo - hi {
+            lappend near($population) [list $current $bin $truth]
+        }
+        ss - ff {
+            dict set corner_die($name) $population [list $current $bin]
+        }
+        default {
+            error "die $die has no population"
+        }
+    }
 }
+close $csv
 set edges {10e-9 25e-9 30e-9 33.33e-9 37e-9 45e-9 200e-9 270e-9 300e-9 330e-9 400e-9 1e-6}
 set rows [lmonmc::table $table_dies $edges]
-
+set worst_gap 0.0
+foreach condition $conditions {
+    set worst_gap [expr {max($worst_gap, [dict get $figures([label $condition]) trip_err_pct])}]
+}
 
 set text "<!-- Generated by model/sweep.tcl ($command). Do not edit. -->\n"
 append text "# Monte Carlo sweep of the bin decisions\n\n"
-append text "The sweep runs $total dies through the sequencer (rtl/cal_seq.sv) and the real-number model of the "
+append text "The sweep runs dies through the sequencer (rtl/cal_seq.sv) and the real-number model of the "
 append text "monitor (model/lmon_model.sv) in Icarus, and compares each die's bin with the bin that its true replica "
 append text "current selects (below 33.3 nA slow, above 300 nA leaky). Every bin on this page comes from the model, "
 append text "which the model bench (model/bench.tcl) fits to block simulations at each condition. The transistor trip "
@@ -279,9 +327,10 @@ append text "currents beside it come from benches/thr.sp on the extracted lmon_c
 append text "condition. The runs are repeatable: "
 append text "`$command` uses seed $seed for the dies and seed $seed in ngspice for the mismatch decks. "
 append text "The per-die results are in build/sweep/dies.csv.\n\n"
-append text "## Result\n\n"
-append text "[format %d $wrong] of $total dies ([format %.2f [expr {100.0 * $wrong / $total}]] %) were binned away "
-append text "from the bin of their true current.\n\n"
+append text "## Spread of dies\n\n"
+append text "[format %d $wrong] of $total dies ([format %.2f [expr {100.0 * $wrong / $total}]] %) drawn from the process "
+append text "spread were binned away from the bin of their true current. The model's trips lie within "
+append text "[format %.2f $worst_gap] % of the transistors' at every condition.\n\n"
 append text "| condition | dies | misbinned | share | invalid pair (bin 11) | model trip lo, hi (nA) | transistor trip lo, hi (nA) | model against transistors | replica fit, worst error |\n"
 append text "|---|---|---|---|---|---|---|---|---|\n"
 foreach condition $conditions {
@@ -297,8 +346,8 @@ foreach condition $conditions {
     append text "| [format %.2f [dict get $figure trip_err_pct]] % "
     append text "| [format %.1f [dict get $figure replica_fit_residual_pct]] % |\n"
 }
-append text "\nThe share against die leakage, over all conditions, is below. With ss and ff at 3 sigma, few dies "
-append text "come near either threshold, so the ranges next to them hold few dies.\n\n"
+append text "\nThe share against die leakage, over all conditions, is below. With ss and ff at 3 sigma, few of these "
+append text "dies come near either threshold, so the next section places dies there on purpose.\n\n"
 append text "| true replica current (nA) | dies | misbinned | share |\n|---|---|---|---|\n"
 foreach row $rows {
     lassign $row low high count bad
@@ -306,8 +355,42 @@ foreach row $rows {
     set share [expr {$count ? [format "%.1f %%" [expr {100.0 * $bad / $count}]] : "-"}]
     append text "| $range | $count | $bad | $share |\n"
 }
+
+append text "\n## Dies near the thresholds\n\n"
+append text "At each condition $dense_per_threshold dies are placed evenly in log current within "
+append text "[format %.0f [expr {100 * $dense_span}]] % of each threshold, each with its own draw of the "
+append text "monitor's mismatch. The table gives the share of them binned away from their true bin against the "
+append text "die's distance from the threshold, over the [llength $conditions] conditions together "
+append text "([expr {[llength $conditions] * $dense_per_threshold}] dies a threshold). A negative distance is a die below "
+append text "the threshold.\n\n"
+append text "| distance (%) | lo: dies | lo: misbinned | lo: share | hi: dies | hi: misbinned | hi: share |\n"
+append text "|---|---|---|---|---|---|---|\n"
+set near_rows(lo) [lmonmc::distance_table $near(lo) $lmonmc::i_lo $distance_edges]
+set near_rows(hi) [lmonmc::distance_table $near(hi) $lmonmc::i_hi $distance_edges]
+foreach row_lo $near_rows(lo) row_hi $near_rows(hi) {
+    lassign $row_lo low high count_lo bad_lo
+    lassign $row_hi - - count_hi bad_hi
+    set share_lo [expr {$count_lo ? [format "%.1f %%" [expr {100.0 * $bad_lo / $count_lo}]] : "-"}]
+    set share_hi [expr {$count_hi ? [format "%.1f %%" [expr {100.0 * $bad_hi / $count_hi}]] : "-"}]
+    append text "| $low to $high | $count_lo | $bad_lo | $share_lo | $count_hi | $bad_hi | $share_hi |\n"
+}
+
+append text "\n## Process corner dies\n\n"
+append text "The ss and ff dies sit at the fitted threshold of their corner (3 sigma of the spread below), with no "
+append text "mismatch, at each condition's temperature and supply.\n\n"
+append text "| condition | ss die (nA) | its bin | ff die (nA) | its bin |\n|---|---|---|---|---|\n"
+set bin_name {00 nominal 01 slow 10 leaky 11 invalid}
+foreach condition $conditions {
+    set name [label $condition]
+    lassign $condition process temp vdd
+    lassign [dict get $corner_die($name) ss] current_ss bin_ss
+    lassign [dict get $corner_die($name) ff] current_ff bin_ff
+    append text "| $process, $temp C, $vdd V | [format %.1f [expr {$current_ss * 1e9}]] | [dict get $bin_name $bin_ss] "
+    append text "| [format %.1f [expr {$current_ff * 1e9}]] | [dict get $bin_name $bin_ff] |\n"
+}
+
 append text "\n## Dies\n\n"
-append text "Each condition gets $dies_per_condition dies. A die's threshold shift is drawn from a split normal "
+append text "Each condition gets $dies_per_condition spread dies. A die's threshold shift is drawn from a split normal "
 append text "distribution whose sides are a third of the fitted threshold's distance from tt to ss "
 append text "([format %.1f [expr {$sigma_slow * 1e3}]] mV, slow side) and to ff "
 append text "([format %.1f [expr {$sigma_fast * 1e3}]] mV, fast side), so ss and ff stand at 3 sigma. "
@@ -317,17 +400,20 @@ append text "That fit misses the simulated replica by the worst error in the fir
 append text "so a die's true current is the model's and can differ from the transistors' by that much.\n\n"
 append text "The monitor's mismatch is drawn from sigmas measured at tt, 27 C, 1.8 V with the kit's mismatch models on "
 append text "($mirror_samples replica and mirror pairs, $comparator_samples comparator pairs in the load of the core, "
-append text "schematics, ngspice seed $seed), and the same sigmas are used at every condition. "
-append text "Each gain and offset is drawn on its own, so the correlation of the two replica outputs through their "
-append text "shared diode is left out.\n\n"
+append text "on the replica, mirror and comparator extracted from the drawn monitor, ngspice seed $seed), and the same "
+append text "sigmas are used at every condition. Each gain and offset is drawn on its own, so the correlation of the "
+append text "two replica outputs through their shared diode is left out.\n\n"
 append text "| mismatch | sigma |\n|---|---|\n"
 foreach name {rep1 rep3 ref3 ref1} label {"gain replica to C" "gain replica to 3C" "gain reference to 3C" "gain reference to C"} {
     append text "| $label | [format %.3f [expr {$sigma_gain($name) * 100}]] % |\n"
 }
 append text "| offset lo comparator, 0.167 V | [format %.3f [expr {$sigma_offset(lo) * 1e3}]] mV |\n"
 append text "| offset hi comparator, 0.5 V | [format %.3f [expr {$sigma_offset(hi) * 1e3}]] mV |\n"
-append text "\nNot included: MIM capacitor mismatch, mismatch within the replica (it moves the true current and the "
-append text "monitored current alike), and the settling of the replica mirror from its pre-bias.\n\n"
+append text "\nThe comparators' offsets enter the model bench's fit at each condition, measured in the load of the core. "
+append text "The mirror gains are settled (DC) figures, so the settling of the replica mirror from its pre-bias is "
+append text "carried only as far as the model's trips agree with the transistors' in the first table. "
+append text "Not included: MIM capacitor mismatch, and mismatch within the replica (it moves the true current and the "
+append text "monitored current alike).\n\n"
 append text "## Run\n\n```\n[join $log_lines \n]\n```\n"
 } message]} {
     finish_failed $message

@@ -467,4 +467,18 @@ test table-garbled {a die without its two bins fails} -body {
     lmonmc::table {{5e-9 01}} {10e-9}
 } -returnCodes error -match glob -result {*does not hold*}
 
+test distance-ranges {dies fall in their distance ranges, one side and the other, outside left out} -body {
+    lmonmc::distance_table {{32e-9 01 01} {34e-9 01 00} {36e-9 00 00} {30e-9 00 01} {20e-9 01 01}} 33.333e-9 {-30 -5 0 5 30}
+} -result {{-30 -5 1 1} {-5 0 1 0} {0 5 1 1} {5 30 1 0}}
+
+test distance-scale {a factor of 2 in the threshold moves a die to another range} -body {
+    list [lindex [lmonmc::distance_table {{310e-9 10 10}} 300e-9 {-10 0 10}] 1 2] \
+        [lindex [lmonmc::distance_table {{310e-9 10 10}} 150e-9 {-10 0 10}] 1 2]
+} -result {1 0}
+
+test distance-garbled {a threshold that is no current, falling edges or a short die fail} -body {
+    list [catch {lmonmc::distance_table {} 0 {-1 1}}] [catch {lmonmc::distance_table {} 1e-9 {1 -1}}] \
+        [catch {lmonmc::distance_table {{1e-9 01}} 1e-9 {-1 1}}]
+} -result {1 1 1}
+
 cleanupTests

@@ -1,5 +1,5 @@
-# Writes doc/lmon_core.png, a picture of the drawn monitor (make png), from build/layout/lmon_core.gds.
-# Run as: klayout -zz -r gen/lmon_core_png.py -rd gds=build/layout/lmon_core.gds -rd png=doc/lmon_core.png
+# Writes a picture of a drawn block for the docs (make png), 1000 pixels wide at the block's own aspect.
+# Run as: klayout -zz -r gen/layout_png.py -rd gds=build/layout/BLOCK.gds -rd png=doc/BLOCK.png
 
 import os
 import pya
@@ -14,4 +14,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, 1000, 580)
+box = view.cellview(0).cell.dbbox()
+width = 1000
+height = max(200, min(1400, round(width * box.height() / box.width()) + 20))
+view.save_image(png, width, height)

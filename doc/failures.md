@@ -158,3 +158,24 @@ The first whole-macro run for the datasheet plot stopped at its last line with "
 
 ## Sign-off at the edge of 210 CPU minutes
 With the model, the sequencer's benches, the flow, seq_power and four planted faults added, the whole .ci/run on a clean clone took 209.98 CPU minutes (12,471 s user and 128 s system time of every child) and 30.2 minutes on 8 cores. A second run on a clean clone of the same benches, whose model deck generator had only been restructured (the decks it writes are byte-identical), took 249.2 CPU minutes (14,811 s user and 142 s system) and 35.8 minutes. The whole-macro runs went from 2 % faster to 22 % slower point by point (136.3 against 123.7 CPU minutes for the 15, sf 12.2 against 10.0), and the rest took 113 against 86. The budget of 210 CPU minutes is therefore met in one run and missed in the other. The whole-macro runs still take about 60 % of it, at 7.2 to 12.2 CPU minutes each against 7 (see above), and that is where time would have to be found.
+
+## The macro's lo threshold lay below thr's
+At ss, 85 C, 1.62 V the whole macro binned a 32.1 nA die nominal although thr put the lo trip at 34.03 nA. Debug decks of top's first wake showed the mirror gates iref and rep 18 and 28 mV below their settled levels at the start of the window and still rising. At the operating point the sequencer's d_cosim outputs are 0, so int_rst was low and all four integrators sat at vdd. The first reset, 1.5 ns into the run, discharged them and pulled both gates down by 70 mV through the mirror outputs, and 100 nA needs microseconds to recharge them. top now starts the integrators at 0 V by .ic, as the sequencer's reset holds them. The ramps then still ended 7 % low, because device bypass held the mirror outputs at stale currents. Without bypass the macro's end-of-window rep1 - ref3 equals thr's within 0.1 mV for the same die (debug decks, ss, 85 C, 1.62 V), for 6 % more run time.
+
+## Comparator decision not monotonic near the lo trip
+At ff, 85 C, 1.98 V the new thr search put the lo trip at 33.25 nA where the old search had found 32.15 nA on the same extracted netlist. A deck that ran the points of both searches gave decisions high at 32.55 nA, low at 32.92 nA and high again at 33.35 nA, so near the trip the decision depends on more than the replica current, and each search stops on its own side of the band. The comparator decides there about 8 mV below the ramp zero (lo_cmp_shift_pct -6.7 %). What makes the decision jump within the band was not isolated, and no fix was made. thr's lo trip at that corner is defined to about 1.5 %, which is recorded with the search's figures in doc/design_review.rst.
+
+## Lo threshold moved once the reset kick was balanced
+With the strap channel shielded, int_rst couples 0.25 fF onto rep1 and 0.80 fF onto ref3 instead of 4.26 and 2.45 fF, so its falling edge no longer starts the replica's ramp on C about 5 mV below the reference's ramp on 3C. That kick had been holding the lo trip up against the comparator's own decision shift. The lo trip fell from 33.66 to 32.01 nA at tt (thr, 4.0 %) and to 28.64 nA at ff, 85 C, 1.98 V with high passives (14.1 %), where lo_cmp_shift_pct is -14.1 %. Every trip stays within the specification's 30 %. The shift belongs to the comparator's kickback, whose budget is already listed as missed, and was not compensated by an unbalanced coupling.
+
+## Replica source shield left most of its coupling
+The first change put a vssrep line on metal2 over each source column and moved the drains to metal2, and the coupling of the source node onto rep fell only from 18.7 to 14.0 fF (signoff extract of the replica). The rest sat in the unit devices' own metal1 drain stripes beside their source stripes. The units are now drawn without metal1 on the drain, with one contact and via on each, which brought it to 10.2 fF. What is left is in the devices' contacts and local interconnect. thr's settle_err_pct fell from 6.6 to 5.7 % at tt, against 2 %, because the larger part of the error is the pre-bias holding rep 4 % below I_LO.
+
+## Bitcell over its area
+The first bitcell, drawn for a 3.6 um row pitch, passed DRC and LVS but measured 28.6 um2 in signoff's drawn area (its bounding box, with the diffusion shared with the next row, the corner taps and the n-well band) against 20 um2. A 2.72 um row pitch, taps on the left corners only (the core adds the last column's), and an n-well band trimmed to what it must enclose brought it to 18.2 um2 (signoff, bitcell alone).
+
+## Poly resistors lost their implant in a shared Magic session
+LVS of bb_ota first failed with one res_generic_po in the layout and none in the schematic, and bb_ota and bb_ladder failed the same way whenever they were written second or third in one Magic session. Magic leaves the resistor implant layer (86/20) out of every GDS after the first one a session writes, and out of a GDS written after a DRC check. The driver's cells are now written by one Magic run each, and all three match.
+
+## Metal1 gap at the OTA's diode links
+Magic's full DRC found met1.2 errors, a 0.05 um gap at the diode links of the last units of a group (MB0D and M4) in the first bb_ota. Extending each link onto its gate line cleared them.
