@@ -307,6 +307,40 @@ project with the same kit files.
        shift (lo_cmp_shift_pct -5.4 and -14.1 %) is no longer offset by the kick. Every trip
        stays within the 30 % rows; budget_mirror_settling and budget_cmp_kickback stay in
        signoff/pending with these figures.
+   * - R3.21
+     - The sweep's headline share was a property of its die spread: with ss and ff at 3 sigma,
+       21 of 10,000 dies lay beyond a threshold and both corner dies binned nominal at 27 C.
+     - medium
+     - make sweep places 400 dies evenly in log current within 30 % of each threshold at every
+       condition, each with its own mismatch draw, and tables the misbin share against the
+       distance from each threshold; it also runs the ss and ff dies without mismatch at each
+       condition and states their bins.
+     - make sweep (doc/sweep.md, model on the redrawn monitor): 1 of 10,000 spread dies
+       misbinned (5 of 10,000 before). Near the thresholds, over the five conditions, the share
+       is 72.6 % for lo dies 0 to 2 % below I_LO and 8.6 % for those 0 to 2 % above it, 33.3 %
+       at 2 to 5 % below, 5.8 % at 5 to 10 % below and none further out; for hi 91.5 %, 36.5 %
+       and 0.8 % at 0 to 2, 2 to 5 and 5 to 10 % below I_HI and none above it. Both thresholds
+       trip below their design current (the model's lo trip 32.2 to 32.8 nA, hi 292 nA), which
+       is what the misbins just below them show. The ss die (27 to 60 nA) bins slow only at
+       -40 C, 1.62 V and nominal at the other four conditions; the ff die (151 to 287 nA)
+       bins nominal at all five.
+   * - R3.22
+     - The sweep's mismatch sigmas were below the project's own transistor figures (40 and 24
+       schematic samples), and the model left out mirror settling and tripped low where it
+       misbinned.
+     - medium
+     - The mismatch decks run 100 replica and mirror pairs and 100 comparator pairs on the
+       replica, mirror and comparator extracted from the drawn monitor, in decks of 20 with
+       seeds 1 to 5 (one deck of 100 took 13 GB). No settling term was added: the model bench
+       takes its comparator offsets in the load of the core at each condition, and its trips
+       were compared with thr's at every condition of the sweep.
+     - make sweep: gain sigmas 1.657, 0.826, 1.141 and 1.122 % against 1.532, 0.724, 1.019 and
+       1.009 % before, comparator offsets 2.186 and 1.692 mV against 1.806 and 1.688 mV. The
+       model's trips lie within 0.69 to 1.72 % of the transistors' at four conditions and
+       4.26 % at tt, 85 C, 1.98 V (model 32.24 nA against 30.92 nA on lo), so the 2 % aim is
+       missed there and stays in signoff/pending; the locked 10 % row holds. The gap is where
+       the comparator's decision shift is largest, which a static offset in the core's load
+       does not carry.
    * - R4.27
      - bbd_ac stepped only from FBB to RBB, where the OTA's second stage sinks the well
        current, never the slow sourcing direction.

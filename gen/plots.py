@@ -109,11 +109,13 @@ def plot_trips(folder, out):
 def plot_sweep(path, out):
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
+    for key in ("i_true_a", "model_bin", "true_bin", "population"):
+        if not rows or key not in rows[0]:
+            fail(f"{path}: no column {key}")
+    # the process spread alone; the dies placed near the thresholds have their own table
+    rows = [row for row in rows if row["population"] == "spread"]
     if len(rows) < 1000:
         fail(f"{path}: only {len(rows)} dies")
-    for key in ("i_true_a", "model_bin", "true_bin"):
-        if key not in rows[0]:
-            fail(f"{path}: no column {key}")
     currents = [float(row["i_true_a"]) * 1e9 for row in rows]
     low, high = math.log10(min(currents)), math.log10(max(currents))
     edges = [10 ** (low + (high - low) * k / 40) for k in range(41)]

@@ -87,15 +87,18 @@ puts $out "* first bin hold and second die selection, 0 or 1 V"
 puts $out "Vs_hold_bin hold_bin 0 pwl(0 0 [format %.1fn [dict get $first first_edge_ns]] 0 [format %.1fn [expr {[dict get $first first_edge_ns] + 20}]] 1\n+ [format %.1fn [dict get $first end_ns]] 1 [format %.1fn [expr {[dict get $first end_ns] + 20}]] 0)"
 puts $out "Vs_sel_second sel_second 0 pwl(0 0 [format %.1fn [expr {$second - 200}]] 0 [format %.1fn [expr {$second - 180}]] 1)"
 puts $out ""
-puts $out "* array in the inverse checkerboard"
+# The array is simulated as its extracted layout, whose netlist is flat: the schematic's node
+# xcore.xcell0_0.q is xcore_xcell0_0_q there. signoff renames such nodes only in instances that
+# the deck itself makes, and the array sits inside sram_abb.
+puts $out "* array in the inverse checkerboard, node names of the extracted array"
 set row 0
 foreach word [top::start_words] {
     set qs {}
     set qbs {}
     for {set bit 0} {$bit < 16} {incr bit} {
         set one [expr {($word >> $bit) & 1}]
-        lappend qs "v(xdut.xarray.xcore.xcell${row}_$bit.q)=[expr {$one ? "{vdd}" : "0"}]"
-        lappend qbs "v(xdut.xarray.xcore.xcell${row}_$bit.qb)=[expr {$one ? "0" : "{vdd}"}]"
+        lappend qs "v(xdut.xarray.xcore_xcell${row}_${bit}_q)=[expr {$one ? "{vdd}" : "0"}]"
+        lappend qbs "v(xdut.xarray.xcore_xcell${row}_${bit}_qb)=[expr {$one ? "0" : "{vdd}"}]"
     }
     puts $out ".ic [join [lrange $qs 0 7]]\n+ [join [lrange $qs 8 end]]"
     puts $out ".ic [join [lrange $qbs 0 7]]\n+ [join [lrange $qbs 8 end]]"

@@ -12,7 +12,8 @@ proc bbd::bb_ota {} {
     device ota_punit $pfet {w 8 l 2 guard 0 topc 1 botc 0}
     device ota_pair $pfet {w 20 l 1 guard 0 topc 1 botc 0}
     device ota_zres sky130_fd_pr__res_high_po_0p35 {l 12.5 guard 0}
-    device ota_cc sky130_fd_pr__cap_mim_m3_1 {w 24.5 l 24.5}
+    set cc_size 24.5
+    device ota_cc sky130_fd_pr__cap_mim_m3_1 [list w $cc_size l $cc_size]
 
     load bb_ota
     box values -1000um -1000um 1000um 1000um
@@ -199,16 +200,17 @@ proc bbd::bb_ota {} {
     lappend columns o1 $x_rz $rz_low cz [expr {$x_rz + 3}] $rz_low
 
     # Miller capacitor, out on the top plate (metal4) and cz on the bottom plate (metal3)
-    set x_cc [expr {$x_rz + 5.0 + 13.18}]
-    set y_cc [expr {$track(vdd) + 1.1 + 12.45}]
+    set cc_half [expr {$cc_size / 2.0}]
+    set x_cc [expr {$x_rz + 5.0 + $cc_half + 0.93}]
+    set y_cc [expr {$track(vdd) + 1.1 + $cc_half + 0.2}]
     place ota_cc $x_cc $y_cc
-    set cc_bottom [expr {$y_cc - 12.45}]
-    set x_cz [expr {$x_cc - 11.5}]
+    set cc_bottom [expr {$y_cc - $cc_half - 0.2}]
+    set x_cz [expr {$x_cc - $cc_half + 0.75}]
     vertical m3 $x_cz $track(cz) [expr {$cc_bottom + 0.5}] 0.5
     via2 $x_cz $track(cz)
     lappend columns cz $x_cz riser
-    set x_out [expr {$x_cc - 7.0}]
-    vertical m4 $x_out [expr {$track(out) + 0.2}] [expr {$y_cc - 11.5}] 0.6
+    set x_out [expr {$x_cc - $cc_size * 2.0 / 7.0}]
+    vertical m4 $x_out [expr {$track(out) + 0.2}] [expr {$y_cc - $cc_half + 0.75}] 0.6
     via via3 [expr {$x_out - 0.2}] [expr {$track(out) + 0.4}] [expr {$x_out + 0.2}] [expr {$track(out) + 0.8}]
     vertical m3 $x_out $track(out) [expr {$track(out) + 0.85}] 0.5
     via2 $x_out $track(out)

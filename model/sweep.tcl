@@ -13,6 +13,7 @@ set seed 1
 set dies_per_condition 2000
 set mirror_samples 100
 set comparator_samples 100
+set chunk 20
 
 # dies placed evenly in log current within 30 % of each threshold, at every condition
 set dense_per_threshold 400
@@ -138,55 +139,68 @@ if {[catch {
         append cells [lmondecks::read_file [file join $root build extracted $cell.spice]] \n
     }
     lmondecks::write_file [file join $work cells.spice] $cells
-    lmondecks::write_file [file join $work header.spice] [lmondecks::header $pdk tt 27 1.8 1 $seed]
     lmondecks::write_file [file join $work .spiceinit] \
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
     set nominal [dict get $figures([label [lindex $conditions 0]])]
-    lmondecks::write_file [file join $work mirror_mismatch.sp] [lmondecks::mirror_mismatch \
-        [file join $work header.spice] [file join $work cells.spice] {} 1.8 $mirror_samples \
-        [dict get $nominal vg_lo_v] [dict get $nominal vg_hi_v] \
-        [expr {[dict get $nominal vend_lo_v] / 2}] [expr {[dict get $nominal vend_hi_v] / 2}]]
-    lmondecks::write_file [file join $work comparator_mismatch.sp] [lmondecks::offsets \
-        [file join $work header.spice] [file join $work cells.spice] {} 1.8 $comparator_samples 11 0.024]
-    cd $work
-    foreach deck {mirror_mismatch comparator_mismatch} done {mismatch offsets} {
-        note "mismatch: ngspice $deck.sp"
-        if {[catch {exec ngspice -b $deck.sp > $deck.log 2>@1} message]} {
-            error "ngspice $deck.sp failed: $message"
-        }
-        set text [lmondecks::read_file $deck.log]
-        if {[regexp -line {^\s*(Error|ERROR)\M.*$} $text line] || ![regexp -line "^${done}_done = 1" $text]} {
-            error "ngspice $deck.sp did not finish: [expr {[info exists line] ? $line : {no last line}}]"
-        }
+
+    # Every mismatched device carries its own model in ngspice, and 100 replica and mirror
+    # pairs in one deck took 13 GB, so the samples run in decks of $chunk, each with its own seed.
+    set chunks [expr {$mirror_samples / $chunk}]
+    if {$chunks * $chunk != $mirror_samples || $chunks * $chunk != $comparator_samples} {
+        error "the mismatch samples are not a whole number of decks of $chunk"
     }
-    cd $root
     foreach name {rep1 ref3 rep3 ref1} { set gains($name) {} }
-    foreach line [split [lmondecks::read_file [file join $work mirror_mismatch.log]] \n] {
-        if {[regexp {^MM (lo|hi) \d+ (\S+) (\S+)$} $line -> side rep ref]} {
-            if {$side eq "lo"} {
-                lappend gains(rep1) [lmonfit::number $rep gain]
-                lappend gains(ref3) [lmonfit::number $ref gain]
-            } else {
-                lappend gains(rep3) [lmonfit::number $rep gain]
-                lappend gains(ref1) [lmonfit::number $ref gain]
+    set offsets(lo) {}
+    set offsets(hi) {}
+    for {set part 0} {$part < $chunks} {incr part} {
+        set part_seed [expr {$seed + $part}]
+        lmondecks::write_file [file join $work header_$part.spice] [lmondecks::header $pdk tt 27 1.8 1 $part_seed]
+        lmondecks::write_file [file join $work mirror_mismatch_$part.sp] [lmondecks::mirror_mismatch \
+            [file join $work header_$part.spice] [file join $work cells.spice] {} 1.8 $chunk \
+            [dict get $nominal vg_lo_v] [dict get $nominal vg_hi_v] \
+            [expr {[dict get $nominal vend_lo_v] / 2}] [expr {[dict get $nominal vend_hi_v] / 2}]]
+        lmondecks::write_file [file join $work comparator_mismatch_$part.sp] [lmondecks::offsets \
+            [file join $work header_$part.spice] [file join $work cells.spice] {} 1.8 $chunk 11 0.024]
+        cd $work
+        foreach deck [list mirror_mismatch_$part comparator_mismatch_$part] done {mismatch offsets} {
+            note "mismatch: ngspice $deck.sp (seed $part_seed)"
+            if {[catch {exec ngspice -b $deck.sp > $deck.log 2>@1} message]} {
+                error "ngspice $deck.sp failed: $message"
+            }
+            set text [lmondecks::read_file $deck.log]
+            if {[regexp -line {^\s*(Error|ERROR)\M.*$} $text line] || ![regexp -line "^${done}_done = 1" $text]} {
+                error "ngspice $deck.sp did not finish: [expr {[info exists line] ? $line : {no last line}}]"
+            }
+        }
+        cd $root
+        foreach line [split [lmondecks::read_file [file join $work mirror_mismatch_$part.log]] \n] {
+            if {[regexp {^MM (lo|hi) \d+ (\S+) (\S+)$} $line -> side rep ref]} {
+                if {$side eq "lo"} {
+                    lappend gains(rep1) [lmonfit::number $rep gain]
+                    lappend gains(ref3) [lmonfit::number $ref gain]
+                } else {
+                    lappend gains(rep3) [lmonfit::number $rep gain]
+                    lappend gains(ref1) [lmonfit::number $ref gain]
+                }
+            }
+        }
+        set offsets_log [lmondecks::read_file [file join $work comparator_mismatch_$part.log]]
+        foreach side {lo hi} {
+            for {set k 1} {$k <= $chunk} {incr k} {
+                lappend offsets($side) [lmonfit::flip [lmonfit::decisions $offsets_log $side $k]]
             }
         }
     }
     foreach name {rep1 rep3 ref3 ref1} {
         if {[llength $gains($name)] != $mirror_samples} {
-            error "mirror mismatch deck gave [llength $gains($name)] of $mirror_samples gains of $name"
+            error "mirror mismatch decks gave [llength $gains($name)] of $mirror_samples gains of $name"
         }
         lassign [lmonmc::spread $gains($name)] mean sigma
         set sigma_gain($name) [expr {$sigma / $mean}]
         note "mismatch: gain $name sigma [format %.3f [expr {$sigma_gain($name) * 100}]] %"
     }
-    set offsets_log [lmondecks::read_file [file join $work comparator_mismatch.log]]
     foreach side {lo hi} {
-        set values {}
-        for {set k 1} {$k <= $comparator_samples} {incr k} {
-            lappend values [lmonfit::flip [lmonfit::decisions $offsets_log $side $k]]
-        }
-        lassign [lmonmc::spread $values] mean sigma
+        lassign [lmonmc::spread $offsets($side)] mean sigma
         set sigma_offset($side) $sigma
         note "mismatch: offset $side mean [format %.3f [expr {$mean * 1e3}]] mV sigma [format %.3f [expr {$sigma * 1e3}]] mV"
     }
@@ -325,7 +339,7 @@ append text "current selects (below 33.3 nA slow, above 300 nA leaky). Every bin
 append text "which the model bench (model/bench.tcl) fits to block simulations at each condition. The transistor trip "
 append text "currents beside it come from benches/thr.sp on the extracted lmon_core, run by the same bench at the same "
 append text "condition. The runs are repeatable: "
-append text "`$command` uses seed $seed for the dies and seed $seed in ngspice for the mismatch decks. "
+append text "`$command` uses seed $seed for the dies and fixed ngspice seeds for the mismatch decks. "
 append text "The per-die results are in build/sweep/dies.csv.\n\n"
 append text "## Spread of dies\n\n"
 append text "[format %d $wrong] of $total dies ([format %.2f [expr {100.0 * $wrong / $total}]] %) drawn from the process "
@@ -400,7 +414,8 @@ append text "That fit misses the simulated replica by the worst error in the fir
 append text "so a die's true current is the model's and can differ from the transistors' by that much.\n\n"
 append text "The monitor's mismatch is drawn from sigmas measured at tt, 27 C, 1.8 V with the kit's mismatch models on "
 append text "($mirror_samples replica and mirror pairs, $comparator_samples comparator pairs in the load of the core, "
-append text "on the replica, mirror and comparator extracted from the drawn monitor, ngspice seed $seed), and the same "
+append text "on the replica, mirror and comparator extracted from the drawn monitor, in decks of $chunk with ngspice seeds "
+append text "$seed to [expr {$seed + $mirror_samples / $chunk - 1}]), and the same "
 append text "sigmas are used at every condition. Each gain and offset is drawn on its own, so the correlation of the "
 append text "two replica outputs through their shared diode is left out.\n\n"
 append text "| mismatch | sigma |\n|---|---|\n"

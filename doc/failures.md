@@ -179,3 +179,15 @@ LVS of bb_ota first failed with one res_generic_po in the layout and none in the
 
 ## Metal1 gap at the OTA's diode links
 Magic's full DRC found met1.2 errors, a 0.05 um gap at the diode links of the last units of a group (MB0D and M4) in the first bb_ota. Extending each link onto its gate line cleared them.
+
+## Wordline later than its budget on the drawn periphery
+With the column block drawn, the wordline came 2.41 ns after clk at ss, -40 C, 1.62 V in a short deck of the clock path (column block extracted, row decoder schematic), against 1.33 ns on the schematic and the 1.5 ns budget. The kit's cell netlists carry no junction areas, so the extracted cells alone added about 0.43 ns, and the routing about 0.65 ns. Placing the clock buffer, the address settle delay, the wlen gate and the ce flop beside the pulse drivers brought it to 2.25 ns. On the whole extracted array the wordline comes 2.87 ns after clk there, and every word still reads back at 100 MHz (array_rw, ss: 48 of 48, access 6.74 ns). The clock buffer and the settle delay in cells/ctrl.spice were not resized, because the settle delay must still outlast the extracted address flops and predecoder, and that has not been simulated. The budget is listed in signoff/pending.
+
+## Column block's first draw
+Magic's full DRC found 146 errors in the first column. 68 were metal3 spacing (0.3 um) between the via stacks on the rails and the wen, sae and pre_b lines, cleared by moving the lines away from the rails. An li spacing error came from two mirrored two-finger write-driver stacks that put the d and db gate contacts side by side; the stack is now four single-finger devices with their contacts at +-0.44 um.
+
+## Mismatch decks out of memory
+The sweep's mirror mismatch deck with 100 replica and mirror pairs on the extracted pieces grew to 13 GB before its operating point, because every mismatched device carries its own model in ngspice. The samples now run in five decks of 20, each with its own seed, at about 2 GB each (make sweep).
+
+## Whole-macro run over its CPU budget
+With the array, the driver and the monitor all extracted (13,250 wiring capacitors) and device bypass off, one whole-macro run took 14.3 CPU minutes at tt, 27 C, 1.8 V (9,228 time points, 45,275 iterations) against 12. Device bypass had cut the Newton work but held the mirror outputs at stale currents, which slowed the integrator ramps by 7 % and moved the macro's lo threshold 4 % from thr's, so it stays off. No other attempt was made; the budget is listed in signoff/pending.
