@@ -9,8 +9,6 @@
 
 .param vbbref=0.5 tedge=0.2u trf=100p
 
-* 1 steps the code from FBB to RBB at tedge, -1 from RBB to FBB
-.param step_sign=1
 
 * cycles of clk_cal in the apply step, as cal_seq's N_BIAS
 .param n_bias=11
@@ -49,10 +47,16 @@ Viota iota ib 0
 * sources are zero at time zero, so that the operating points never see them, and turn one
 * code into the other at tedge in the transient.
 Vrbb rbb_level 0 DC 0
-Vrbb_step rbb_drive rbb_level PWL(0 0 {tedge} 0 {tedge+trf} {step_sign*vdd})
+Brbb_step rbb_drive rbb_level V = v(step_sign) * {vdd} * v(code_edge)
 Vzbb zbb_drive 0 DC 0
 Vfbb fbb_level 0 DC 0
-Vfbb_step fbb_drive fbb_level PWL(0 0 {tedge} 0 {tedge+trf} {-step_sign*vdd})
+Bfbb_step fbb_drive fbb_level V = -v(step_sign) * {vdd} * v(code_edge)
+
+* 1 steps the code from FBB to RBB at tedge, -1 from RBB to FBB. A source rather than a
+* parameter, because a reset to change a parameter lost the array load's checkerboard in the
+* second step's operating point at ss, -40 C, 1.62 V.
+Vstep_sign step_sign 0 DC 1
+Vcode_edge code_edge 0 PWL(0 0 {tedge} 0 {tedge+trf} 1)
 Rrbb rbb_drive rbb_in 50
 Rzbb zbb_drive zbb_in 50
 Rfbb fbb_drive fbb_in 50
@@ -299,25 +303,23 @@ foreach code rbb zbb fbb
 end
 
 * Code steps at tedge: FBB to RBB, where the OTA's second stage sinks the well current, then
-* RBB to FBB, where its class-A source must charge the well. reset brings back the netlist's
-* sources, so each step sets its own code levels.
+* RBB to FBB, where its class-A source must charge the well.
 let t_settle_us = 0
 let t_settle_25mv_us = 0
 let vpw_apply_err_mv = 0
 let held_ok = 1
 foreach direction down up
   strcmp sourcing $direction up
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 0
+  alter vzbb dc = 0
   if $sourcing = 0
-    alterparam step_sign = -1
-    reset
+    alter vstep_sign dc = -1
     alter vrbb dc = $&vsup
-    alter vzbb dc = 0
     alter vfbb dc = 0
   else
-    alter @vprobe[acmag] = 0
-    alter @iprobe[acmag] = 0
+    alter vstep_sign dc = 1
     alter vrbb dc = 0
-    alter vzbb dc = 0
     alter vfbb dc = $&vsup
   end
   tran 1n 3.2u 0 10n
