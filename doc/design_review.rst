@@ -262,8 +262,8 @@ project with the same kit files.
        31.62 nA there, and top with its first die at 0.970 and 1.030 times that (dvg_first,
        30.68 and 32.58 nA) bins them slow (FBB) and nominal, each by its side; its
        end-of-window rep1 - ref3 differs from thr's interpolated one by 0.04 and 0.02 mV, or
-       0.05 and 0.03 % of the replica current (signoff sim of both benches). The corner's own
-       typical die (32.12 nA) now bins slow.
+       0.05 and 0.03 % of the replica current (signoff sim of both benches). In the sign-off
+       run the corner's own typical die (32.11 nA, 1.5 % above that trip) bins nominal.
    * - R3.19
      - thr's two interpolation points both lay above I_LO, and the lo ramp difference is
        concave in the replica current, so the interpolated zero landed 4 to 20 % from the
@@ -349,7 +349,10 @@ project with the same kit files.
        its settling time, its error at the end of the apply step and the held-data check of
        the first and last rows; t_settle_us, vpw_apply_err_mv and held_ok are the worse of the
        two.
-     - bbd_ac at tt, 27 C, 1.8 V (signoff sim): 0.764 us down and 0.736 us up against the
-       1.1 us of N_BIAS, 0.09 and 0.42 mV from the final level at the end of the apply step,
-       data held in both. Every corner runs in CI through bias_driver_phase_margin and
-       bias_step_holds_data.
+     - bbd_ac on the schematic driver at tt, 27 C, 1.8 V (signoff sim): 0.764 us down and
+       0.736 us up. On the extracted driver in the sign-off run, at all 20 points: down 0.56
+       to 0.98 us, within N_BIAS (1.1 us), ending the apply step within 1.4 mV; up 0.73 to
+       1.40 us (ss, 85 C, 1.62 V), beyond N_BIAS at 9 points, ending the apply step up to
+       22.4 mV short (fs, 85 C, 1.62 V), and within 25 mV after at most 1.06 us. The data are
+       held through both steps at every point (bias_step_holds_data). The slow sourcing step
+       is listed in signoff/pending and doc/failures.md.

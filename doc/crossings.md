@@ -2,6 +2,8 @@
 
 The corner runs of the sign-off put ss with -40 C, 1.62 V and high resistance and capacitance, ff with 85 C, 1.98 V and low resistance and capacitance, and the two skewed corners at their own ends. The ranges of the specification also allow the crossings below, where a slow device meets fast passives, a fast device meets a low supply, and so on. Each block's shortest bench was run once at each of them, outside CI, on the schematic except for lmon_core, which thr simulates as the extracted layout. The points are the corners of benches/crossings.toml:
 
+The tables below were run before the monitor's strap channel was redrawn and before the array and the body-bias driver were drawn; `make crossings` has not been run since. Two crossings were run on the redrawn monitor alone (thr, design review R3.20): at ff, 85 C, 1.98 V with high passives the lo trip is 28.64 nA (14.1 %) and the hi trip 294.3 nA (1.9 %), with the replica mirror 6.0 % from its final current at the start of the window.
+
 | point | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
 | ss_cold_low | ss | 1.62 V | -40 C | high |

@@ -26,8 +26,8 @@ The replica is 64 nfet_01v8 devices with the pull-down's width and length in the
 
 | port | direction | level | use |
 |---|---|---|---|
-| vdd | supply | 1.62 to 1.98 V | periphery, monitor, body-bias driver, deep n-wells |
-| vdda | supply | equal to vdd | bitcells only |
+| vdd | supply | 1.62 to 1.98 V | periphery, monitor, body-bias driver, their deep n-wells |
+| vdda | supply | equal to vdd | bitcells and the array's deep n-well, which their n-wells join |
 | vss | ground | 0 V | every ground and the substrate |
 | vneg | supply | -0.5 V | body-bias driver's negative rail and ladder bottom |
 | vbbref | reference in | +0.5 V | ladder top, about 0.3 uA |
@@ -79,51 +79,60 @@ A wake during a calibration restarts it. With rst_n low the code is ZBB and read
 
 ![First wake at tt](wake_tt.png)
 
-The wake plot is the first wake of a whole-macro run at tt, 27 C, 1.8 V (`make plots`, top on the extracted monitor, 2026-12-23). A typical die draws 100 nA, the same as the reference, so the two ramps on C run together (about 0.4 V at the end of the window) and so do the two on 3C (about 0.14 V). The lo comparator sees the replica on C far above the reference on 3C and the hi comparator sees the replica on 3C far below the reference on C, so the pair is (1, 0), the bin nominal and the p-well stays at 0 V. The integrating nodes start at the supply before the first reset, and the short rise at the end of the window is the comparators' evaluation.
+The wake plot is the first wake of a whole-macro run at tt, 27 C, 1.8 V (`make plots`, top on the extracted monitor, 2026-12-23). A typical die draws 100 nA, the same as the reference, so the two ramps on C run together (about 0.4 V at the end of the window) and so do the two on 3C (about 0.14 V). The lo comparator sees the replica on C far above the reference on 3C and the hi comparator sees the replica on 3C far below the reference on C, so the pair is (1, 0), the bin nominal and the p-well stays at 0 V. The plot was drawn before the whole-macro bench started its integrators in their reset state (design review R3.18), so here they start at the supply and are discharged by the first reset; the bench now starts them at 0 V. The short rise at the end of the window is the comparators' evaluation.
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-23 (`.ci/run` on a clean clone, `signoff run` on both configurations, each ending SIGNOFF PASS) unless its row names another run. The source column says what was simulated. "Extracted" means that lmon_core ran as its extracted layout (capacitance only) and the rest of the circuit as its schematic with junction areas and wire-load estimates. "Schematic" rows hold no drawn block. "Model" figures come from the real-number model in Icarus, fitted to block simulations made at the same corner.
+Every figure below comes from the sign-off run of 2026-12-23 (`.ci/run` on a clean clone, `signoff run` on all four configurations, each ending SIGNOFF PASS) unless its row names another run. The source column says what was simulated. "Extracted" means that lmon_core, the array and the body-bias driver ran as their extracted layouts (capacitance only), with the array's p-well resistance and junction, the sequencer's kit buffers and bridges and the top-level wire estimates as schematic. "Schematic" rows hold no drawn block. "Model" figures come from the real-number model in Icarus, fitted to block simulations made at the same corner.
 
 | figure | limit | result | source | run |
 |---|---|---|---|---|
-| wake to ready, 10 MHz clk_cal | at most 12 us (stretch 7 us) | 6.694 us worst (ss, -40 C, 1.62 V), 6.63 and 6.69 us at tt | extracted | top, 15 points |
-| bin against the replica current measured in the same run | matches | matches at all 15 points; at tt 100.1 nA gives 00 (ZBB) and 3.03 uA gives 10 (RBB) | extracted | top |
+| wake to ready, 10 MHz clk_cal | at most 12 us (stretch 7 us) | 6.692 us worst (ss, -40 C, 1.98 V), 6.69 us at tt | extracted | top, 15 points |
+| bin against the replica current measured in the same run | matches | matches at all 15 points; at tt 100.3 nA gives 00 (ZBB) and 3.03 uA gives 10 (RBB) | extracted | top |
 | checkerboard words read back at 100 MHz | 32 | 32 at all 15 points | extracted | top |
 | whole macro wakes, bins, biases, writes and reads | 1 | 1 at tt, at the four ends of tt, ss and ff, and at sf and fs | extracted | top |
-| I_LO trip error, untrimmed | at most 30 % | 4.10 % worst (tt, -40 C, 1.62 V), 1.37 % at tt, 27 C, 1.8 V | extracted | thr at 12 points, model bench at tt |
-| I_HI trip error, untrimmed | at most 30 % | 2.27 % worst (ss, 85 C, 1.98 V), 0.25 % at tt, 27 C, 1.8 V | extracted | thr at 12 points, model bench at tt |
-| I_LO and I_HI trip error under mismatch | at most 30 % | 8.36 % and 3.92 % worst of 30 fixed-seed samples at tt | extracted | thr, 30 samples |
-| I_LO trip error, monitor alone | at most 30 % | 0.11 % at tt, 4.06 % at ss, 0.27 % at ff | extracted | signoff/lmon_core.toml, thr |
-| follower phase margin into the p-well | at least 60 deg | 74.7 deg worst (ff, 85 C, 1.62 V), 81.3 deg at tt | schematic | bbd_ac, 20 points and tt |
-| data held across the FBB-to-RBB step | held | held at all 20 points | schematic | bbd_ac |
-| read SNM, mean less 3 sigma, under the corner's bias | at least 120 mV | 316.6 mV worst (tt, 85 C, 1.62 V) | schematic | snm, 30 samples at each end of tt |
-| retention current, bias held, array supply excluded | at most 20 uA | 8.42 uA for the transistor-level cells, 8.50 uA with the sequencer | extracted, and synthesised kit cells | top at tt, seq_power |
-| average supply current from wake to ready | at most 60 uA | 10.29 uA for the transistor-level cells, 15.11 uA with the sequencer | extracted, and synthesised kit cells | top at tt, seq_power |
+| words read back by the array alone, three p-well levels | 48 | 48 at tt, ss and ff; wordline 1.24, 2.87 and 1.62 ns after clk, access 2.90, 6.74 and 3.84 ns | extracted array | signoff/array.toml, array_rw |
+| I_LO trip error, untrimmed | at most 30 % | 8.72 % worst (ss, 85 C, 1.98 V), 3.98 % at tt, 27 C, 1.8 V | extracted | thr at 12 points, model bench at tt |
+| I_HI trip error, untrimmed | at most 30 % | 4.33 % worst (ff, -40 C, 1.62 V), 2.69 % at tt, 27 C, 1.8 V | extracted | thr at 12 points, model bench at tt |
+| I_LO and I_HI trip error under mismatch | at most 30 % | 9.57 % and 5.43 % worst of 30 fixed-seed samples at tt | extracted | thr, 30 samples |
+| I_LO trip error, monitor alone | at most 30 % | 4.60 % at tt, 2.46 % at ss, 7.19 % at ff | extracted | signoff/lmon_core.toml, thr |
+| follower phase margin into the p-well | at least 60 deg | 71.7 deg worst (fs, 85 C, 1.62 V), 77.9 deg at tt | extracted driver | bbd_ac, 20 points and tt |
+| follower phase margin, driver alone | at least 60 deg | 77.9 deg at tt, 92.1 deg at ss, 73.5 deg at ff | extracted driver | signoff/bbdrv.toml, bbd_ac |
+| p-well step, FBB to RBB and RBB to FBB, within 5 mV | within the 1.1 us apply step (budget) | 0.56 to 0.98 us down; 0.73 to 1.40 us up, beyond 1.1 us at 9 points, up to 22.4 mV short at its end | extracted driver | bbd_ac, 20 points |
+| data held across both steps | held | held at all 20 points | extracted driver, schematic load | bbd_ac |
+| read SNM, mean less 3 sigma, under the corner's bias | at least 120 mV | 316.6 mV worst (tt, 85 C, 1.62 V) | schematic bitcell | snm, 30 samples at each end of tt |
+| retention current, bias held, array supply excluded | at most 20 uA | 7.84 uA for the transistor-level cells, 7.91 uA with the sequencer | extracted, and synthesised kit cells | top at tt, seq_power |
+| average supply current from wake to ready | at most 60 uA | 9.17 uA for the transistor-level cells, 13.99 uA with the sequencer | extracted, and synthesised kit cells | top at tt, seq_power |
 | sequencer alone, retention and calibration | at most 20 and 60 uA | 0.074 uA and 4.82 uA | synthesised kit cells at transistor level | seq_power at tt |
-| model against transistor trip currents | at most 10 % | 0.80 % at tt, 1.06 % at ss, 4.59 % at ff | model against extracted | model bench |
-| share of dies binned away from their true bin | | 5 of 10,000 (0.05 %), all at tt, -40 C, 1.62 V between 33.3 and 37 nA | model | make sweep (doc/sweep.md), 2026-12-23 |
+| model against transistor trip currents | at most 10 % | 1.72 % at tt, 0.55 % at ss, 2.72 % at ff | model against extracted | model bench |
+| share of spread dies binned away from their true bin | | 1 of 10,000 (0.01 %) | model | make sweep (doc/sweep.md), 2026-12-23 |
 | sequencer testbench failures | 0 | 0 of 88,946 checks | RTL with the model | seq_tb |
 | unknown outputs after reset | 0 | 0 | RTL | seq_reset |
 | setup and hold slack with 5 % derate | at least 0 | 7.64 ns setup (slow, -40 C, 1.60 V), 0.107 ns hold (fast, -40 C, 1.95 V) | routed cal_seq, OpenROAD | flow |
 | routing, antenna and unrouted violations | 0 | 0 | routed cal_seq, OpenROAD | flow |
 
-The model and transistor trip currents of the model bench are 33.96 and 33.79 nA (lo) and 303.1 and 300.7 nA (hi) at tt, 34.06 and 34.26 nA, 303.3 and 300.2 nA at ss, and 33.63 and 32.15 nA, 301.4 and 301.0 nA at ff. The gap at ff lo is the largest. There the compared ramps still drift apart by about 3.7 mV late in the window, most likely the replica mirror settling from its pre-bias, which the model leaves out.
+The model and transistor trip currents of the model bench are 32.56 and 32.01 nA (lo) and 292.3 and 291.9 nA (hi) at tt, 32.79 and 32.87 nA, 292.9 and 291.3 nA at ss, and 32.19 and 31.34 nA, 291.3 and 292.6 nA at ff. Both thresholds trip below their design currents: the comparators decide a few millivolts before their compared ramps cross, which the model carries as offsets measured in the load of the core.
 
 The sequencer runs in ngspice's d_cosim in the whole-macro run and draws no supply current there, so top's two current figures cover the transistor-level cells only (every analog block, the array with its periphery and the kit buffers around the sequencer). seq_power synthesises the sequencer onto sky130_fd_sc_hd and simulates that netlist at transistor level through one calibration and 0.5 us of retention, and the sums above add its figures to top's. It leaves out the clock tree and port buffers that the flow adds (three clkbuf_16 in the routed block).
 
-Two block budgets of the design are missed, although every row that they serve holds. The comparator's kickback reaches 5.35 mV at ff, 85 C, 1.98 V with high passives against about 1.5 mV, and the replica mirror starts the window 6.6 % (tt) to 11.9 % (ff, high passives) from its final current against 2 %. Both are part of what thr measures. doc/failures.md gives the attempts made on each.
+Some budgets of the design are missed, although every row that they serve holds: the comparator's kickback, the replica mirror's settling (5.7 % at tt against 2 %), the wordline's delay on the extracted array (2.87 ns after clk at ss, -40 C, 1.62 V against 1.5 ns) and the driver's sourcing step. signoff/pending lists each with its figure, and doc/failures.md gives the attempts made.
 
 ## Plots
 
+The two plots below were drawn by `make plots` before the monitor's strap channel was redrawn and the array and driver were drawn (the earlier sign-off of 2026-12-23), and have not been redrawn since. The table above holds the current figures.
+
 ![Trip currents against temperature](trips_temperature.png)
 
-The trip currents are from thr on the extracted monitor at tt, ss and ff, at -40, 27 and 85 C and at both supply ends of each corner (`make plots`, 18 runs). Both thresholds stay within 4.1 % of their design currents (33.3 and 300 nA) over the whole range, far inside the 30 % band of the specification.
+The trip currents are from thr on the extracted monitor as it was then, at tt, ss and ff, at -40, 27 and 85 C and at both supply ends of each corner (`make plots`, 18 runs). Both thresholds stayed within 4.1 % of their design currents (33.3 and 300 nA) over the whole range.
 
 ![Bin map of the Monte Carlo sweep](sweep_bins.png)
 
-The bin map is the 10,000-die sweep of the model (`make sweep`, doc/sweep.md), with the dies' threshold spread taken from the fitted ss and ff replicas at 3 sigma and the monitor's mismatch from block simulations. The five dies binned away from their true bin lie just above I_LO at tt, -40 C, 1.62 V.
+The bin map is that run's 10,000-die sweep of the model, with five dies binned away from their true bin just above I_LO at tt, -40 C, 1.62 V. The current sweep is in doc/sweep.md.
 
 ![lmon_core layout](lmon_core.png)
 
-The layout picture is lmon_core as `make png` draws it from build/layout/lmon_core.gds (261.8 um by 151.0 um).
+![array layout](array.png)
+
+![bbdrv layout](bbdrv.png)
+
+The layout pictures are the three drawn blocks as `make png` draws them: lmon_core (266.3 by 148.0 um, 39,392 um2), the array (116.5 by 122.8 um, 14,309 um2) and the body-bias driver (134.2 by 98.1 um, 13,170 um2).

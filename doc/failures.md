@@ -191,3 +191,9 @@ The sweep's mirror mismatch deck with 100 replica and mirror pairs on the extrac
 
 ## Whole-macro run over its CPU budget
 With the array, the driver and the monitor all extracted (13,250 wiring capacitors) and device bypass off, one whole-macro run took 14.3 CPU minutes at tt, 27 C, 1.8 V (9,228 time points, 45,275 iterations) against 12. Device bypass had cut the Newton work but held the mirror outputs at stale currents, which slowed the integrator ramps by 7 % and moved the macro's lo threshold 4 % from thr's, so it stays off. No other attempt was made; the budget is listed in signoff/pending.
+
+## Sourcing step slower than the apply step
+bbd_ac now steps the code from RBB to FBB too, where the OTA's class-A second stage must charge the well through its 3 uA source. On the extracted driver that step settles within 5 mV in up to 1.40 us (ss, 85 C, 1.62 V), longer than the 11 cycles of N_BIAS at 9 of the 20 points, and at the end of the apply step the well is up to 22.4 mV short of its level (fs, 85 C, 1.62 V), against 0.09 to 1.4 mV in the sinking direction (sign-off run). The same step on the schematic driver at tt settled in 0.74 us against 1.10 us extracted. The well is within 25 mV of its level after at most 1.06 us everywhere, and the checkerboard is held through both steps at every point. A larger second-stage current or a longer apply step (which would pass the 7 us stretch at 14 cycles) were not tried; the budget is listed in signoff/pending.
+
+## Sign-off over its CPU and time budget
+With the array and the driver drawn, the whole .ci/run on a clean clone took 335.5 CPU minutes (20,041 s user and 91 s system of every child, /usr/bin/time -v) and 57.7 minutes on 8 cores, against 300 CPU minutes and 45 minutes. The 15 whole-macro runs took 201.6 CPU minutes of it (11.8 to 16.3 each), the array's own array_rw runs 12 to 13 minutes each, and the snm samples about the same as before. No attempt was made to cut it beyond the first profile of the whole-macro run (above); the miss is listed in signoff/pending.
