@@ -118,38 +118,16 @@ proc lmonmc::distance_table {dies threshold edges} {
     if {[llength $edges] < 2} {
         error "lmonmc: distance table needs two edges or more"
     }
-    set previous {}
+    set currents {}
     foreach edge $edges {
-        if {![string is double -strict $edge] || ($previous ne {} && $edge <= $previous)} {
-            error "lmonmc: distance edges are not rising numbers"
+        if {![string is double -strict $edge]} {
+            error "lmonmc: distance edge '$edge' is not a number"
         }
-        set previous $edge
-    }
-    set ranges [expr {[llength $edges] - 1}]
-    for {set k 0} {$k < $ranges} {incr k} {
-        set count($k) 0
-        set wrong($k) 0
-    }
-    foreach die $dies {
-        if {[llength $die] != 3} {
-            error "lmonmc: die '$die' does not hold current and two bins"
-        }
-        lassign $die current model truth
-        if {![string is double -strict $current]} {
-            error "lmonmc: current '$current' is not a number"
-        }
-        set distance [expr {100.0 * ($current / $threshold - 1.0)}]
-        for {set k 0} {$k < $ranges} {incr k} {
-            if {$distance >= [lindex $edges $k] && $distance < [lindex $edges [expr {$k + 1}]]} {
-                incr count($k)
-                if {$model ne $truth} { incr wrong($k) }
-                break
-            }
-        }
+        lappend currents [expr {$threshold * (1.0 + $edge / 100.0)}]
     }
     set rows {}
-    for {set k 0} {$k < $ranges} {incr k} {
-        lappend rows [list [lindex $edges $k] [lindex $edges [expr {$k + 1}]] $count($k) $wrong($k)]
+    foreach row [lrange [table $dies $currents] 1 end-1] low [lrange $edges 0 end-1] high [lrange $edges 1 end] {
+        lappend rows [list $low $high [lindex $row 2] [lindex $row 3]]
     }
     return $rows
 }
