@@ -11,9 +11,10 @@ source [file join $root model montecarlo.tcl]
 set command "make sweep"
 set seed 1
 set dies_per_condition 2000
-set mirror_samples 100
-set comparator_samples 100
 set chunk 20
+set mismatch_decks 5
+set mirror_samples [expr {$mismatch_decks * $chunk}]
+set comparator_samples $mirror_samples
 
 # dies placed evenly in log current within 30 % of each threshold, at every condition
 set dense_per_threshold 400
@@ -145,14 +146,10 @@ if {[catch {
 
     # Every mismatched device carries its own model in ngspice, and 100 replica and mirror
     # pairs in one deck took 13 GB, so the samples run in decks of $chunk, each with its own seed.
-    set chunks [expr {$mirror_samples / $chunk}]
-    if {$chunks * $chunk != $mirror_samples || $chunks * $chunk != $comparator_samples} {
-        error "the mismatch samples are not a whole number of decks of $chunk"
-    }
     foreach name {rep1 ref3 rep3 ref1} { set gains($name) {} }
     set offsets(lo) {}
     set offsets(hi) {}
-    for {set part 0} {$part < $chunks} {incr part} {
+    for {set part 0} {$part < $mismatch_decks} {incr part} {
         set part_seed [expr {$seed + $part}]
         lmondecks::write_file [file join $work header_$part.spice] [lmondecks::header $pdk tt 27 1.8 1 $part_seed]
         lmondecks::write_file [file join $work mirror_mismatch_$part.sp] [lmondecks::mirror_mismatch \
@@ -415,7 +412,7 @@ append text "so a die's true current is the model's and can differ from the tran
 append text "The monitor's mismatch is drawn from sigmas measured at tt, 27 C, 1.8 V with the kit's mismatch models on "
 append text "($mirror_samples replica and mirror pairs, $comparator_samples comparator pairs in the load of the core, "
 append text "on the replica, mirror and comparator extracted from the drawn monitor, in decks of $chunk with ngspice seeds "
-append text "$seed to [expr {$seed + $mirror_samples / $chunk - 1}]), and the same "
+append text "$seed to [expr {$seed + $mismatch_decks - 1}]), and the same "
 append text "sigmas are used at every condition. Each gain and offset is drawn on its own, so the correlation of the "
 append text "two replica outputs through their shared diode is left out.\n\n"
 append text "| mismatch | sigma |\n|---|---|\n"
