@@ -9,7 +9,6 @@
 
 .param vbbref=0.5 tedge=0.2u trf=100p
 
-
 * cycles of clk_cal in the apply step, as cal_seq's N_BIAS
 .param n_bias=11
 .csparam t_apply_end={tedge + n_bias*100n}
