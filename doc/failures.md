@@ -197,3 +197,12 @@ bbd_ac now steps the code from RBB to FBB too, where the OTA's class-A second st
 
 ## Sign-off over its CPU and time budget
 With the array and the driver drawn, the whole .ci/run on a clean clone took 335.5 CPU minutes (20,041 s user and 91 s system of every child, /usr/bin/time -v) and 57.7 minutes on 8 cores, against 300 CPU minutes and 45 minutes. The 15 whole-macro runs took 201.6 CPU minutes of it (11.8 to 16.3 each), the array's own array_rw runs 12 to 13 minutes each, and the snm samples about the same as before. No attempt was made to cut it beyond the first profile of the whole-macro run (above); the miss is listed in signoff/pending.
+
+## Threshold search lost the planted mirror fault
+The first bracketing search in thr held its estimate of the ramp zero within 0.7 to 1.4 times the target. With the planted mirror fault the lo trip moves to about 53 nA, 1.6 times the target, so thr stopped with "no bracket of the ramp zero and the decision in 7 points", and the fault counted as not caught because a crashed run is no catch (signoff run of signoff/lmon_core.toml, faults). The estimate is now held within a quarter of the target and four times it, and the fault is caught.
+
+## Whole-macro cell names of the extracted array
+The first whole-macro run with the array extracted stopped with an .ic syntax error: the inverse checkerboard was set on schematic node names (xdut.xarray.xcore.xcell0_0.q), which the flat extracted netlist names xcore_xcell0_0_q. signoff renames such nodes only in instances that the deck itself makes, and the array sits inside sram_abb. gen/top_stim.tcl now writes the extracted names, so top runs only with the array extracted.
+
+## Second code step lost the array load
+bbd_ac's first version of the two code steps changed the step's direction with a parameter and a reset. At ss, -40 C, 1.62 V the operating point after the reset left the array load out of its checkerboard, and the run failed its check (signoff run of signoff/bbdrv.toml). The direction is now a DC source that the control section alters, with no reset, and both steps start from the checkerboard at every point.
