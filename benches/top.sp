@@ -56,13 +56,16 @@ Rssrep vssrep vssrep_src 10k
 * that the p-well makes the largest step it can with data held. Both are a factor of 100 from
 * typical, which puts their bins beyond doubt at every corner. Each gate voltage follows
 * temperature as vgrep.inc fits it.
-* dvg_first moves the first die away from typical, to place it beside a threshold (outside CI)
-.param dvg_first=0
+* dvg_first moves the first die away from typical, to place it beside a threshold (outside CI).
+* first_die = 1 puts the leaky die at the first wake instead, so that the second wake steps the
+* p-well from RBB to FBB, the direction in which the driver sources the well current.
+.param dvg_first=0 first_die=0
 .model hold_switch sw(vt=0.5 vh=0.1 ron=1k roff=1e15)
 Shold load_bin1 bin1_held hold_bin 0 hold_switch
 Chold bin1_held 0 1p
 Bvgrep vgrep_src 0 V = (1 - v(sel_second))
-+ * (vg_typ_a0 + vg_typ_a1 * temper + vg_typ_a2 * temper * temper + {dvg_first})
++ * ((1 - {first_die}) * (vg_typ_a0 + vg_typ_a1 * temper + vg_typ_a2 * temper * temper + {dvg_first})
++ + {first_die} * (vg_leaky_a0 + vg_leaky_a1 * temper + vg_leaky_a2 * temper * temper))
 + + v(sel_second) * v(bin1_held) / {vdd} * (vg_slow_a0 + vg_slow_a1 * temper + vg_slow_a2 * temper * temper)
 + + v(sel_second) * (1 - v(bin1_held) / {vdd}) * (vg_leaky_a0 + vg_leaky_a1 * temper + vg_leaky_a2 * temper * temper)
 Rvgrep vgrep_src vgrep 10k
@@ -152,6 +155,17 @@ while k le n_wakes
     let trdy_first = trdy
   end
   echo "wake: $&k $&tw $&trdy $&rlow $&tws $&twe $&irep $&vb0 $&vb1 $&vpwr"
+
+  * p-well through this wake's accesses, against its level at the first access edge
+  let ta = t_acc_start_$&k
+  let tb = t_acc_end_$&k
+  let vpw_start = 1e30
+  let vpw_max = 1e30
+  let vpw_min = 1e30
+  meas tran vpw_start find v(xdut.vpw) at=$&ta
+  meas tran vpw_max max v(xdut.vpw) from=$&ta to=$&tb
+  meas tran vpw_min min v(xdut.vpw) from=$&ta to=$&tb
+  echo "access: $&k $&ta $&tb $&vpw_start $&vpw_max $&vpw_min"
 
   * accepted time steps in each step of the calibration, for the run-time profile
   let n_settle = mean((time ge tw) and (time lt tws)) * length(time)

@@ -80,6 +80,12 @@ puts $out ".csparam t_stop={t_stop}"
 puts $out ".csparam t_ret_start=[format %.4fn $ret_start]"
 puts $out ".csparam t_ret_end=[format %.4fn $ret_end]"
 puts $out ".csparam n_wakes=[llength $wakes]"
+set k 0
+foreach wake $wakes {
+    incr k
+    lassign [top::access_window $wake] start_ns end_ns
+    puts $out ".csparam t_acc_start_$k=[format %.4fn $start_ns] t_acc_end_$k=[format %.4fn $end_ns]"
+}
 puts $out ".csparam n_edges=$edges"
 puts $out ".csparam sample_delay=[format %.4fn $top::sample_ns]"
 puts $out ""

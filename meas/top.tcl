@@ -79,6 +79,13 @@ proc top::timeline {} {
     list $result $stop_ns
 }
 
+# Window of a wake's accesses for the p-well excursion: from its first clk edge until the well
+# has had the bench's tail to recover after the last access
+proc top::access_window {wake} {
+    variable tail_ns
+    list [dict get $wake first_edge_ns] [expr {[dict get $wake end_ns] + $tail_ns}]
+}
+
 # Retention window of the current figure: after the first wake's accesses, before the second wake
 proc top::retention_window {} {
     lassign [timeline] wakes
@@ -90,6 +97,7 @@ proc top::retention_window {} {
 # Log lines of the deck:
 #   bench: VDD VNEG VBBREF
 #   wake: K T_WAKE T_READY READY_AFTER_WAKE T_WINDOW_START T_WINDOW_END I_REP BIN0 BIN1 VPW
+#   access: K T_START T_END VPW_START VPW_MAX VPW_MIN
 #   qsample: N T Q0 .. Q15
 #   current: I_CAL I_RET
 # in volts, seconds and amperes. A failed measure leaves its sentinel: -1 for a time, 1e30 for
@@ -97,6 +105,7 @@ proc top::retention_window {} {
 proc top::parse_log {text} {
     set bench {}
     set wakes {}
+    set accesses {}
     set samples {}
     set currents {}
     foreach line [split $text \n] {
@@ -111,6 +120,10 @@ proc top::parse_log {text} {
                 if {[llength $fields] != 11} { error "garbled wake line: $line" }
                 lappend wakes [numbers [lrange $fields 1 end] $line]
             }
+            access: {
+                if {[llength $fields] != 7} { error "garbled access line: $line" }
+                lappend accesses [numbers [lrange $fields 1 end] $line]
+            }
             qsample: {
                 if {[llength $fields] != 19} { error "garbled qsample line: $line" }
                 lappend samples [numbers [lrange $fields 1 end] $line]
@@ -123,7 +136,7 @@ proc top::parse_log {text} {
     }
     if {$bench eq ""} { error "no bench line in the log" }
     if {$currents eq ""} { error "no current line in the log" }
-    dict create bench $bench wakes $wakes samples $samples currents $currents
+    dict create bench $bench wakes $wakes accesses $accesses samples $samples currents $currents
 }
 
 proc top::numbers {values line} {
@@ -199,6 +212,7 @@ proc top::figures {parsed} {
     set all_bins 1
     set all_levels 1
     set t_ready_us ""
+    set vpw_ready_err_mv 0.0
     foreach record $wakes {
         lassign $record k t_wake t_ready ready_after t_start t_end i_rep bin0 bin1 vpw
         set k [expr {int($k)}]
@@ -227,7 +241,27 @@ proc top::figures {parsed} {
         dict set figures bin_$k $bin
         dict set figures bin_ok_$k $bin_ok
         dict set figures vpw_err_mv_$k [format %.2f $error_mv]
+        if {$error_mv > $vpw_ready_err_mv} { set vpw_ready_err_mv $error_mv }
     }
+
+    # p-well excursion through each wake's accesses, both ways from its level at the first edge
+    set accesses [dict get $parsed accesses]
+    if {[llength $accesses] != [llength $schedule]} {
+        error "[llength $accesses] access lines for [llength $schedule] wakes"
+    }
+    set excursion_mv 0.0
+    foreach record $accesses {
+        lassign $record k t_start t_end start high low
+        set k [expr {int($k)}]
+        if {$t_end <= $t_start || [unmeasured $start $high $low]} { error "access $k: a failed measure" }
+        set up_mv [expr {($high - $start) * 1e3}]
+        set down_mv [expr {($start - $low) * 1e3}]
+        if {$up_mv < 0 || $down_mv < 0} { error "access $k: extremes do not enclose the start level" }
+        dict set figures vpw_up_mv_$k [format %.2f $up_mv]
+        dict set figures vpw_down_mv_$k [format %.2f $down_mv]
+        set excursion_mv [expr {max($excursion_mv, $up_mv, $down_mv)}]
+    }
+    dict set figures vpw_excursion_mv [format %.2f $excursion_mv]
 
     # reads: sample n belongs to the n-th rising clk edge of the whole run
     set samples [dict get $parsed samples]
@@ -261,6 +295,7 @@ proc top::figures {parsed} {
     lassign [dict get $parsed currents] i_cal i_ret
     if {[unmeasured $i_cal $i_ret]} { error "a failed current measure" }
     if {$t_ready_us ne ""} { dict set figures t_ready_us [format %.4f $t_ready_us] }
+    dict set figures vpw_ready_err_mv [format %.2f $vpw_ready_err_mv]
     dict set figures bin_ok [expr {$all_raised && $all_bins}]
     dict set figures words_ok $words_ok
     dict set figures main_ok [expr {$all_raised && $all_bins && $all_levels && $words_ok == $words_needed}]

@@ -13,8 +13,9 @@ source [file join $root meas top.tcl]
 #   -vpw {k volts}     p-well at ready of wake k
 #   -stale k           ready still high 20 ns after wake k
 #   -bad {k word value volts}  read of word after wake k gives value, or an in-between level
+#   -swing {k up down}         p-well extremes over the accesses of wake k, mV from its start
 proc make_log {args} {
-    set options [dict merge {-ready {} -irep {} -bin {} -vpw {} -stale {} -bad {}} $args]
+    set options [dict merge {-ready {} -irep {} -bin {} -vpw {} -stale {} -bad {} -swing {}} $args]
     set vdd 1.8
     set lines [list "bench: $vdd -0.5 0.5"]
     lassign [top::timeline] wakes
@@ -40,6 +41,14 @@ proc make_log {args} {
         set b1 [expr {$bin & 2 ? $vdd : 0.0}]
         lappend lines [format "wake: %d %.9e %.9e %g %.9e %.9e %.6e %g %g %g" $k $t_wake $t_ready \
             $after [expr {$t_wake + 1.9e-6}] [expr {$t_wake + 5.9e-6}] [expr {$i_na * 1e-9}] $b0 $b1 $vpw]
+        set up 3.0
+        set down 2.0
+        foreach {which up_mv down_mv} [dict get $options -swing] {
+            if {$which == $k} { lassign [list $up_mv $down_mv] up down }
+        }
+        lassign [top::access_window $wake] start_ns end_ns
+        lappend lines [format "access: %d %.9e %.9e %g %g %g" $k [expr {$start_ns * 1e-9}] [expr {$end_ns * 1e-9}] \
+            $vpw [expr {$vpw + $up * 1e-3}] [expr {$vpw - $down * 1e-3}]]
     }
     set n 0
     set k 0
@@ -197,5 +206,44 @@ test top-23 {every write of the first wake flips the bit it lands on} -body {
     }
     set flips
 } -result 18
+
+test top-24 {the p-well excursion is the largest swing either way over both wakes} -body {
+    list [figure [make_log -swing {1 12.5 4.0 2 3.0 30.25}] vpw_excursion_mv] \
+         [figure [make_log -swing {1 30.25 4.0 2 3.0 12.5}] vpw_excursion_mv] \
+         [figure [make_log -swing {1 4.0 12.5 2 30.25 3.0}] vpw_excursion_mv] \
+         [figure [make_log -swing {2 4.0 30.25}] vpw_down_mv_2]
+} -result {30.25 30.25 30.25 30.25}
+
+test top-25 {each way is reported on its own, upward and downward} -body {
+    set figures [top::figures [top::parse_log [make_log -swing {1 57.0 82.0}]]]
+    list [dict get $figures vpw_up_mv_1] [dict get $figures vpw_down_mv_1] [dict get $figures vpw_excursion_mv]
+} -result {57.00 82.00 82.00}
+
+test top-26 {a missing access line fails} -body {
+    set lines [split [make_log] \n]
+    set index [lsearch -glob $lines {access: 2 *}]
+    top::figures [top::parse_log [join [lreplace $lines $index $index] \n]]
+} -returnCodes error -match glob -result {1 access lines for 2 wakes}
+
+test top-27 {a garbled access line fails} -body {
+    top::parse_log [string map {"access: 1 " "access: 1 x "} [make_log]]
+} -returnCodes error -match glob -result {*access*}
+
+test top-28 {an access extreme left at its sentinel fails} -body {
+    set lines [split [make_log] \n]
+    set index [lsearch -glob $lines {access: 1 *}]
+    set fields [lreplace [lindex $lines $index] end end 1e30]
+    top::figures [top::parse_log [join [lreplace $lines $index $index $fields] \n]]
+} -returnCodes error -result {access 1: a failed measure}
+
+test top-29 {the worst p-well error at ready is the larger of the two wakes} -body {
+    list [figure [make_log -vpw {1 0.004 2 -0.257}] vpw_ready_err_mv] \
+         [figure [make_log -vpw {1 0.007 2 -0.252}] vpw_ready_err_mv]
+} -result {7.00 7.00}
+
+test top-30 {the access windows start at each wake's first clk edge} -body {
+    lassign [top::timeline] wakes
+    lmap wake $wakes { top::access_window $wake }
+} -result {{7100.0 7540.0} {14740.0 15020.0}}
 
 cleanupTests
