@@ -105,13 +105,24 @@ vgrep:
 check:
 	tclsh tests/all.tcl
 
-# the project's test command: tcltest suite, then every sign-off configuration, whole; the
-# drawn blocks' own configurations first
+# The project's test command: the tcltest suite, then every sign-off configuration, whole. The
+# drawn blocks' own configurations run beside the macro's on a core each, and their output
+# follows the macro's. Any configuration that fails fails the target.
+BLOCK_CONFIGS := $(MONITOR) $(ARRAY) $(DRIVER_CONFIG)
+MACRO_CORES   ?= 7
+
 test: rtl layouts check
-	signoff run $(MONITOR)
-	signoff run $(ARRAY)
-	signoff run $(DRIVER_CONFIG)
-	signoff run $(CONFIG)
+	mkdir -p build/test
+	status=0; jobs=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	    signoff run $$config -j 1 > build/test/$$(basename $$config .toml).log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	signoff run $(CONFIG) -j $(MACRO_CORES) || status=1; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do \
+	    echo "== signoff run $$config"; cat build/test/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # the main job: one whole-macro run at tt, 27 C, 1.8 V
 top: rtl layouts

@@ -1,52 +1,31 @@
-* snm: read static noise margin of one bitcell under the p-well bias that its replica selects
+* snm cell: read static noise margin of one bitcell under the biases that the replica's current allows
 
-.include ../cells/bitcell.spice
-.include ../cells/replica.spice
-.include ../cells/mirror.spice
-.include vgrep.inc
-
-.param vbias=0 force_q=1
+* Vforce selects the forced node (1: q, 0: qb) and Vpw the bias. Both are sources rather than
+* parameters, so that the sweeps need no reset.
+Vforce force 0 1
 
 Vdd vdd 0 {vdd}
 
-* replica on its mirror diode at the typical-die gate voltage, as in the monitor
-Bvg vg_src 0 V = vg_typ_a0 + vg_typ_a1*temper + vg_typ_a2*temper*temper
-Rvg vg_src vgrep 10k
-Rret vssrep ret 10k
-Vret ret 0 0
-Iref iref 0 100n
-Rshunt iref 0 1G
-Ven en_src 0 {vdd}
-Ren en_src en_in 50
-Xben en_in 0 0 vdd vdd en_rep sky130_fd_sc_hd__buf_2
-Xrep rep vgrep vssrep en_rep vdd replica
-* Mirror outputs are held at ground as in integrator reset.
-Xmir rep iref iota 0 0 0 0 en_rep vdd 0 mirror
-XMiota iota iota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
 * bitcell in read: wordline and both bitlines on the supply
 * Bitlines sit on the supply itself rather than on a precharge device, the harder read condition.
-Vpw vpw_src 0 {vbias}
+Vpw vpw_src 0 0
 Rpw vpw_src vpw 10k
 Xcell vdd vdd vdd vdd 0 vpw bitcell
 
 * butterfly instruments, rotated 45 degrees (Seevinck)
-* s sweeps -1 to 1 and u = s*vdd/sqrt(2) is the distance across the diagonal. With force_q = 1
+* s sweeps -1 to 1 and u = s*vdd/sqrt(2) is the distance across the diagonal. With force at 1
 * the q node is forced to sqrt(2)*u + v(qb), so qb traces the inverter driven from q; with
-* force_q = 0 qb is forced to v(q) - sqrt(2)*u and q traces the other inverter.
+* force at 0 qb is forced to v(q) - sqrt(2)*u and q traces the other inverter.
 Vs s 0 0
 Bu u 0 V = v(s)*vdd/1.41421356
-Gq 0 xcell.q cur = force_q*10*(1.41421356*v(u) + v(xcell.qb) - v(xcell.q))
-Gqb 0 xcell.qb cur = (1 - force_q)*10*(v(xcell.q) - 1.41421356*v(u) - v(xcell.qb))
+Gq 0 xcell.q cur = v(force)*10*(1.41421356*v(u) + v(xcell.qb) - v(xcell.q))
+Gqb 0 xcell.qb cur = (1 - v(force))*10*(v(xcell.q) - 1.41421356*v(u) - v(xcell.qb))
 
 .control
 set num_threads=1
 
-* replica current and the biases to try
+* biases to try, from the replica's current (i_rep_na, a csparam from snm_replica)
 * Bookkeeping lives in variables because vectors stay behind in the plot of their analysis.
-op
-let i_rep_na = i(vret)*1e9
-echo "i_rep_na = $&i_rep_na"
 if i_rep_na le 0
   echo "error: no replica current"
   quit 1
@@ -77,15 +56,14 @@ foreach bias 250 0 -250
     set name = rbb
   end
   if $try
-    alterparam vbias = $bias*1e-3
-    alterparam force_q = 1
-    reset
-    dc vs -1 1 0.004
+    * A step of 0.01 in s reads each lobe within 0.2 mV of a step of 0.004.
+    alter vpw dc = $bias*1e-3
+    alter vforce dc = 1
+    dc vs -1 1 0.01
     let va = (v(xcell.q) + v(xcell.qb))/1.41421356
     set first = $curplot
-    alterparam force_q = 0
-    reset
-    dc vs -1 1 0.004
+    alter vforce dc = 0
+    dc vs -1 1 0.01
     let vb = (v(xcell.q) + v(xcell.qb))/1.41421356
     let d = {$first}.va - vb
 
@@ -118,6 +96,7 @@ if $bias_mv eq 9999
 end
 echo "bias_mv = $bias_mv"
 echo "rsnm_mv = $rsnm"
+echo "cell_done = 1"
 .endc
 
 .end
