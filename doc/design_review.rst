@@ -356,3 +356,36 @@ project with the same kit files.
        22.4 mV short (fs, 85 C, 1.62 V), and within 25 mV after at most 1.06 us. The data are
        held through both steps at every point (bias_step_holds_data). The slow sourcing step
        is listed in signoff/pending and doc/failures.md.
+
+Fifth round
+-----------
+
+With the three drawn blocks extracted in the macro, the landed netlists, benches, sequencer,
+layout scripts and pending list were read again, and whole-macro runs were made at points that
+no configuration runs. The rows below are the findings of that round that this design answers,
+prefixed R5 with the review's own numbers. "Before" figures come from the design as it stood
+when the round was held, "after" figures from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and its result
+   * - R5.30
+     - read_snm was judged at tt alone and under ZBB alone, because the row named no corners
+       and snm's mismatch samples ran at the typical corner only. FBB and RBB were never
+       judged under mismatch.
+     - high
+     - The locked row names tt, ss, ff, sf and fs, with 30 samples at each temperature and
+       supply end. snm runs as two decks a sample (benches/snm.tcl): the replica's operating
+       point selects the biases, and the bitcell's butterflies are then swept under each bias
+       within 30 % of its range, keeping the lowest margin. The replica's 65 devices had made
+       five sixths of every sweep point, so 600 samples now cost about 15 CPU minutes.
+     - Before: 316.6 mV mean less 3 sigma at tt, 85 C, 1.62 V, ZBB, 30 samples, the only
+       point judged. After (signoff sim snm at all 20 points, 30 samples each, schematic
+       bitcell): at least 230.4 mV (sf, 85 C, 1.62 V, ZBB), every point met; FBB judged at
+       ss and fs, RBB at ff and sf (the datasheet gives the bias at each point).

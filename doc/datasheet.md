@@ -100,7 +100,7 @@ Every figure below comes from the sign-off run of 2026-12-23 (`.ci/run` on a cle
 | follower phase margin, driver alone | at least 60 deg | 77.9 deg at tt, 92.1 deg at ss, 73.5 deg at ff | extracted driver | signoff/bbdrv.toml, bbd_ac |
 | p-well step, FBB to RBB and RBB to FBB, within 5 mV | within the 1.1 us apply step (budget) | 0.56 to 0.98 us down; 0.73 to 1.40 us up, beyond 1.1 us at 9 points, up to 22.4 mV short at its end | extracted driver | bbd_ac, 20 points |
 | data held across both steps | held | held at all 20 points | extracted driver, schematic load | bbd_ac |
-| read SNM, mean less 3 sigma, under the corner's bias | at least 120 mV | 316.6 mV worst (tt, 85 C, 1.62 V) | schematic bitcell | snm, 30 samples at each end of tt |
+| read SNM, mean less 3 sigma, under the corner's bias | at least 120 mV | 230.4 mV worst (sf, 85 C, 1.62 V, ZBB) | schematic bitcell | signoff sim snm, 30 samples at each of the 20 points |
 | retention current, bias held, array supply excluded | at most 20 uA | 7.84 uA for the transistor-level cells, 7.91 uA with the sequencer | extracted, and synthesised kit cells | top at tt, seq_power |
 | average supply current from wake to ready | at most 60 uA | 9.17 uA for the transistor-level cells, 13.99 uA with the sequencer | extracted, and synthesised kit cells | top at tt, seq_power |
 | sequencer alone, retention and calibration | at most 20 and 60 uA | 0.074 uA and 4.82 uA | synthesised kit cells at transistor level | seq_power at tt |
@@ -116,6 +116,34 @@ The model and transistor trip currents of the model bench are 32.56 and 32.01 nA
 The sequencer runs in ngspice's d_cosim in the whole-macro run and draws no supply current there, so top's two current figures cover the transistor-level cells only (every analog block, the array with its periphery and the kit buffers around the sequencer). seq_power synthesises the sequencer onto sky130_fd_sc_hd and simulates that netlist at transistor level through one calibration and 0.5 us of retention, and the sums above add its figures to top's. It leaves out the clock tree and port buffers that the flow adds (three clkbuf_16 in the routed block).
 
 Some budgets of the design are missed, although every row that they serve holds: the comparator's kickback, the replica mirror's settling (5.7 % at tt against 2 %), the wordline's delay on the extracted array (2.87 ns after clk at ss, -40 C, 1.62 V against 1.5 ns) and the driver's sourcing step. signoff/pending lists each with its figure, and doc/failures.md gives the attempts made.
+
+### Read SNM at each point
+
+snm takes the replica's current at each point and sample with the replica on its mirror diode at the typical die's gate voltage, as in the monitor. Each bias whose range the current lies in, or lies within 30 % of, is judged, and the lower margin is kept. The table gives the bias that set each sample's margin, from `signoff sim signoff/sram_abb.toml snm` at each corner with 30 fixed-seed samples at each temperature and supply end (schematic bitcell, wordline and both bitlines on the supply).
+
+| corner | temperature | supply | replica current | bias judged | read SNM, mean less 3 sigma |
+|---|---|---|---|---|---|
+| tt | -40 C | 1.62 V | 84.0 to 118.7 nA | ZBB | 320.2 mV |
+| tt | -40 C | 1.98 V | 130.1 to 183.6 nA | ZBB | 388.2 mV |
+| tt | 85 C | 1.62 V | 82.3 to 102.5 nA | ZBB | 292.2 mV |
+| tt | 85 C | 1.98 V | 114.6 to 142.7 nA | ZBB | 333.4 mV |
+| ss | -40 C | 1.62 V | 23.8 to 35.6 nA | FBB | 328.5 mV |
+| ss | -40 C | 1.98 V | 36.7 to 54.8 nA | FBB or ZBB, the lower margin of the two | 400.4 mV |
+| ss | 85 C | 1.62 V | 31.7 to 40.3 nA | FBB | 302.3 mV |
+| ss | 85 C | 1.98 V | 43.6 to 55.4 nA | ZBB | 367.7 mV |
+| ff | -40 C | 1.62 V | 261.8 to 343.3 nA | ZBB | 297.8 mV |
+| ff | -40 C | 1.98 V | 416.1 to 543.2 nA | RBB | 365.9 mV |
+| ff | 85 C | 1.62 V | 208.7 to 251.5 nA | ZBB | 266.5 mV |
+| ff | 85 C | 1.98 V | 298.6 to 359.5 nA | ZBB | 302.3 mV |
+| sf | -40 C | 1.62 V | 461.7 to 586.3 nA | RBB | 270.2 mV |
+| sf | -40 C | 1.98 V | 721.5 to 914.4 nA | RBB | 341.5 mV |
+| sf | 85 C | 1.62 V | 283.4 to 343.4 nA | ZBB | 230.4 mV |
+| sf | 85 C | 1.98 V | 396.9 to 480.2 nA | RBB | 283.9 mV |
+| fs | -40 C | 1.62 V | 10.7 to 15.8 nA | FBB | 357.0 mV |
+| fs | -40 C | 1.98 V | 16.3 to 24.0 nA | FBB | 422.4 mV |
+| fs | 85 C | 1.62 V | 21.5 to 27.0 nA | FBB | 328.5 mV |
+| fs | 85 C | 1.98 V | 29.6 to 37.3 nA | FBB | 370.6 mV |
+
 
 ## Plots
 
