@@ -72,7 +72,16 @@ write_deck replica {}
 set i_rep [figure [spice replica] i_rep_na]
 puts "i_rep_na = $i_rep"
 
-write_deck cell ".csparam i_rep_na=$i_rep\n"
+# p-well offset from each bias level, 0 unless a run asks for one (--at vpw_offset_mv=...)
+set offset 0
+if {[info exists ::env(SIGNOFF_VPW_OFFSET_MV)]} {
+    set offset $::env(SIGNOFF_VPW_OFFSET_MV)
+    if {![string is double -strict $offset]} {
+        fail "SIGNOFF_VPW_OFFSET_MV is not a number ('$offset')"
+    }
+}
+
+write_deck cell ".csparam i_rep_na=$i_rep vpw_offset_mv=$offset\n"
 set log [spice cell]
 foreach name {fbb zbb rbb} {
     if {[regexp -line "^rsnm_mv_$name = " $log]} {

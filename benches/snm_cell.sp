@@ -24,7 +24,8 @@ Gqb 0 xcell.qb cur = (1 - v(force))*10*(v(xcell.q) - 1.41421356*v(u) - v(xcell.q
 .control
 set num_threads=1
 
-* biases to try, from the replica's current (i_rep_na, a csparam from snm_replica)
+* biases to try, from the replica's current (i_rep_na, a csparam from snm_replica); vpw_offset_mv
+* moves the p-well off each level, to judge the cell at the edges of its excursion during accesses
 * Bookkeeping lives in variables because vectors stay behind in the plot of their analysis.
 if i_rep_na le 0
   echo "error: no replica current"
@@ -57,7 +58,8 @@ foreach bias 250 0 -250
   end
   if $try
     * A step of 0.01 in s reads each lobe within 0.2 mV of a step of 0.004.
-    alter vpw dc = $bias*1e-3
+    let vpw_level = $bias*1e-3 + vpw_offset_mv*1e-3
+    alter vpw dc = $&vpw_level
     alter vforce dc = 1
     dc vs -1 1 0.01
     let va = (v(xcell.q) + v(xcell.qb))/1.41421356

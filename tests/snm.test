@@ -38,6 +38,14 @@ test snm-replica-current {the replica's current reaches the cell deck} -body {
     lindex [run_bench two SNM_REPLICA_NA 312.75] 1
 } -match glob -result "i_rep_na = 312.75\n*rsnm_mv = 401.2"
 
+test snm-offset {a p-well offset reaches the cell deck} -body {
+    lindex [run_bench two SIGNOFF_VPW_OFFSET_MV -82.5] 0
+} -result 0
+
+test snm-offset-garbled {an offset that is not a number fails the run} -body {
+    run_bench two SIGNOFF_VPW_OFFSET_MV 60mv
+} -match glob -result {1 *not a number*}
+
 test snm-error-line {an error line in a deck's log fails the run} -body {
     run_bench error
 } -match glob -result {1 *Error: singular matrix*}

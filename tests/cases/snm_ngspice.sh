@@ -8,7 +8,7 @@ case "$deck" in
         echo "i_rep_na = ${SNM_REPLICA_NA:-25.5}"
         echo "replica_done = 1" ;;
     cell)
-        grep -q "^\.csparam i_rep_na=${SNM_REPLICA_NA:-25.5}$" "$2" || { echo "Error: no replica current"; exit 1; }
+        grep -q "^\.csparam i_rep_na=${SNM_REPLICA_NA:-25.5} vpw_offset_mv=${SIGNOFF_VPW_OFFSET_MV:-0}$" "$2" || { echo "Error: no replica current"; exit 1; }
         case "${SNM_CASE:-two}" in
             two) printf 'rsnm_mv_fbb = 401.2\nrsnm_mv_zbb = 420.7\nbias_mv = 250\nrsnm_mv = 401.2\ncell_done = 1\n' ;;
             error) printf 'Error: singular matrix\n' ;;
