@@ -7,12 +7,14 @@ Xckbuf clk vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4
 
 * ready synchroniser
 * Both flops clear asynchronously on a falling rdy because clk is stopped during calibration.
+* They are the only flops that rdy clears: ce is gated before its flop, so no access is
+* captured once rdy is low, and an access already captured keeps wlen and wen to clk's fall.
 Xsync1 ck rdy rdy vss vss vdd vdd sync1 sky130_fd_sc_hd__dfrtp_1
 Xsync2 ck sync1 rdy vss vss vdd vdd sync2 sky130_fd_sc_hd__dfrtp_1
 
 * input flops
 Xcegate ce sync2 vss vss vdd vdd ceg sky130_fd_sc_hd__and2_1
-Xflopce ck ceg rdy vss vss vdd vdd ceq sky130_fd_sc_hd__dfrtp_1
+Xflopce ck ceg vss vss vdd vdd ceq sky130_fd_sc_hd__dfxtp_1
 Xflopwe ck we vss vss vdd vdd weq sky130_fd_sc_hd__dfxtp_1
 Xflopa0 ck a0 vss vss vdd vdd aq0 sky130_fd_sc_hd__dfxtp_1
 Xflopa1 ck a1 vss vss vdd vdd aq1 sky130_fd_sc_hd__dfxtp_1

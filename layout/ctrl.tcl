@@ -101,7 +101,7 @@ proc periph::ctrl {} {
     # columns rather than under them, with the clock buffer, the settle delay and the
     # enable flops right beside them to keep the clock to wlen path short.
     set row2 [lay_row {
-        - tap flopce dfrtp_1 cegate and2_1 - tap flopwe dfxtp_1 flopa0 dfxtp_1
+        - tap flopce dfxtp_1 cegate and2_1 - tap flopwe dfxtp_1 flopa0 dfxtp_1
         - tap flopa1 dfxtp_1 flopa2 dfxtp_1 - tap flopa3 dfxtp_1 - tap
     } $x0 $y_row2 "" $x_end]
     set row3_entries {
@@ -114,7 +114,7 @@ proc periph::ctrl {} {
     set nets {
         ck {ckbuf X sync1 CLK sync2 CLK dlyck A pre A flopa0 CLK flopa1 CLK flopa2 CLK flopa3 CLK flopwe CLK flopce CLK}
         clk {ckbuf A}
-        rdy {sync1 D sync1 RESET_B sync2 RESET_B flopce RESET_B}
+        rdy {sync1 D sync1 RESET_B sync2 RESET_B}
         sync1 {sync1 Q sync2 D}
         sync2 {sync2 Q cegate B}
         ce {cegate A}
