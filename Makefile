@@ -10,7 +10,7 @@ CORNER      ?= tt
 BENCH       ?= top
 PIECES      := replica mirror intcap cmp lmon_core
 
-.PHONY: all rtl layouts layout array-layout driver-layout png plots stim vgrep check test top sim crossings clean
+.PHONY: all rtl layouts layout array-layout driver-layout png plots stim vgrep check test top sim crossings clean wake-access
 
 all: rtl layouts
 
@@ -136,6 +136,13 @@ crossings: rtl layouts
 	            build/crossings/$${bench}_$$corner.run.log; \
 	      done ) & \
 	done; wait
+
+# Wake trials of array_rw at one corner, outside CI: rdy falls in 0.1 ns steps across a write
+# pulse, several trials a run; results in doc/wake_access.md, e.g. make wake-access CORNER=ss
+WAKE_OUT  ?= build/wake_access
+WAKE_JOBS ?= 3
+wake-access: array-layout
+	tclsh gen/wake_access.tcl $(CORNER) $(WAKE_OUT) $(WAKE_JOBS)
 
 clean:
 	rm -rf build

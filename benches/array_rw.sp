@@ -19,6 +19,13 @@
 
 .param vpw_zbb=0 vpw_fbb=0.25 vpw_rbb=-0.25
 
+* Wake trials, off in sign-off: wake_trials above 0 replaces the schedule below by short trials
+* with rdy falling across a write pulse, wake_first ns after its clock edge and 0.1 ns apart.
+.param wake_trials=0 wake_first=-0.5
+.csparam wake_trials={wake_trials}
+.csparam wake_first={wake_first}
+.csparam vdd_v={vdd}
+
 * supplies
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
@@ -135,199 +142,337 @@ Xlq15 q15 0 0 vdd vdd lq15 sky130_fd_sc_hd__buf_2
 set num_threads=1
 shell echo 'puts [open start.ms w] [clock milliseconds]' | tclsh
 
-save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xarr.wl0) v(xarr.wl15) v(xarr.xcols.sae) v(xarr.bl0) v(xarr.blb0) v(xarr.xcore.xcell0_0.q)
-tran 0.5n 1495n
+if wake_trials > 0
 
-let vsup = -10
-meas tran vsup find v(vdd) at=5n
-let vhalf = vsup/2
-if vsup < -5
-  echo "error: supply not measured"
-  quit 1
-end
+  * Wake trials in one transient on the same sources, with clk running at 100 MHz from 5 ns.
+  * Trial k takes six cycles from t0 = 25 ns + 60k ns: a read of word 0 (the previous trial's
+  * result), word 0 written 0x5555 at t0 + 10 ns and 0xAAAA at t0 + 20 ns with rdy falling
+  * wake_first + 0.1k ns after that edge, an edge at t0 + 30 ns that would write 0xFFFF if it
+  * were taken with rdy low, rdy back at t0 + 33 ns, and the two synchroniser edges.
+  let n_cycles = 6*wake_trials + 3
+  alter @vclk1[pulse] = [ 0 $&vdd_v 5n 100p 100p 4.9n 10n $&n_cycles ]
+  alter @vclk2[pulse] = [ 0 0 1 100p 100p 1n 2n 1 ]
+  alter @vclk3[pulse] = [ 0 0 1 100p 100p 1n 2n 1 ]
+  alter @vclk4[pulse] = [ 0 0 1 100p 100p 1n 2n 1 ]
+  alter @va0[pulse] = [ 0 0 1 100p 100p 1n 2n 1 ]
+  alter @va1[pulse] = [ 0 0 1 100p 100p 1n 2n 1 ]
+  alter @va2[pulse] = [ 0 0 1 100p 100p 1n 2n 1 ]
+  alter @va3[pulse] = [ 0 0 1 100p 100p 1n 2n 1 ]
+  set rdy_points = ( 0 0 1n 0 1.1n $&vdd_v )
+  set we_points = ( 0 0 )
+  set dodd_points = ( 0 0 )
+  set deven_points = ( 0 0 )
+  let trial = 0
+  while trial < wake_trials
+    let t0 = (25 + 60*trial)*1e-9
+    let t_fall = t0 + (20 + wake_first + 0.1*trial)*1e-9
+    let t_low = t_fall + 0.1e-9
+    let t_back = t0 + 33e-9
+    let t_high = t_back + 0.1e-9
+    set rdy_points = ( $rdy_points $&t_fall $&vdd_v $&t_low 0 $&t_back 0 $&t_high $&vdd_v )
+    let t_a = t0 + 5e-9
+    let t_b = t_a + 0.1e-9
+    let t_c = t0 + 15e-9
+    let t_d = t_c + 0.1e-9
+    let t_e = t0 + 25e-9
+    let t_f = t_e + 0.1e-9
+    let t_g = t0 + 35e-9
+    let t_h = t_g + 0.1e-9
+    set we_points = ( $we_points $&t_a 0 $&t_b $&vdd_v $&t_g $&vdd_v $&t_h 0 )
+    set dodd_points = ( $dodd_points $&t_c 0 $&t_d $&vdd_v $&t_g $&vdd_v $&t_h 0 )
+    set deven_points = ( $deven_points $&t_a 0 $&t_b $&vdd_v $&t_c $&vdd_v $&t_d 0 $&t_e 0 $&t_f $&vdd_v $&t_g $&vdd_v $&t_h 0 )
+    let trial = trial + 1
+  end
+  alter @vrdy[pwl] = [ $rdy_points ]
+  alter @vwe[pwl] = [ $we_points ]
+  alter @vdodd[pwl] = [ $dodd_points ]
+  alter @vdeven[pwl] = [ $deven_points ]
+  let t_stop = (25 + 60*wake_trials + 10)*1e-9
+  save v(clk) v(rdy) v(xarr.wl0) v(xarr.xcols.wen) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+  + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+  tran 0.5n $&t_stop
 
-* read check: q sampled 0.3 ns before the next edge, expected checkerboard (word 0 = 0x5555)
-let errors = 0
-foreach start 360 680 1000
-  let good = 0
-  let w = 0
-  while w < 16
-    let tsample = ($start + 10*w + 9.7)*1e-9
-    let wodd = w - 2*floor(w/2)
-    let wrong = 0
+  let vhalf = vdd_v/2
+  let word_old = 21845
+  let word_new = 43690
+  let n_old = 0
+  let n_new = 0
+  let n_neither = 0
+  let trial = 0
+  while trial < wake_trials
+    let t0 = (25 + 60*trial)*1e-9
+
+    * rdy against clk at the array's pins, and the write pulse as wen and the wordline saw it
+    let t_write = t0 + 19e-9
+    let t_clk = -10
+    let t_rdy = -10
+    meas tran t_clk when v(clk)=$&vhalf rise=1 td=$&t_write
+    meas tran t_rdy when v(rdy)=$&vhalf fall=1 td=$&t0
+    if min(t_clk, t_rdy) < -5
+      echo "error: clk or rdy edge of trial $&trial not found"
+      quit 1
+    end
+    let rdy_ns = (t_rdy - t_clk)*1e9
+    let t_end = t0 + 29e-9
+    let wen_max = 0
+    let wl_max = 0
+    meas tran wen_max max v(xarr.xcols.wen) from=$&t_write to=$&t_end
+    meas tran wl_max max v(xarr.wl0) from=$&t_write to=$&t_end
+    let wen_ns = 0
+    let wl_ns = 0
+    if wen_max gt vhalf
+      let t_on = -10
+      let t_off = -10
+      meas tran t_on when v(xarr.xcols.wen)=$&vhalf rise=1 td=$&t_write
+      meas tran t_off when v(xarr.xcols.wen)=$&vhalf fall=1 td=$&t_write
+      let wen_ns = (t_off - t_on)*1e9
+    end
+    if wl_max gt vhalf
+      let t_on = -10
+      let t_off = -10
+      meas tran t_on when v(xarr.wl0)=$&vhalf rise=1 td=$&t_write
+      meas tran t_off when v(xarr.wl0)=$&vhalf fall=1 td=$&t_write
+      let wl_ns = (t_off - t_on)*1e9
+    end
+
+    * no wordline from the edge taken with rdy low to the next read
+    let t_late = t0 + 30.5e-9
+    let t_read = t0 + 59.5e-9
+    let wl_late = 10
+    meas tran wl_late max v(xarr.wl0) from=$&t_late to=$&t_read
+
+    * word 0 as the next read gives it, 0.3 ns before the edge after it
+    let t_sample = t0 + 69.7e-9
+    let word = 0
+    foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let qv = -10
+      meas tran qv find v(q$bit) at=$&t_sample
+      if qv < -5
+        echo "error: q$bit of trial $&trial not measured"
+        quit 1
+      end
+      if qv gt vhalf
+        let word = word + 2^$bit
+      end
+    end
+    if wl_late gt vhalf
+      let word = -1
+    end
+    if word eq word_old
+      let n_old = n_old + 1
+      set result = old
+    else
+      if word eq word_new
+        let n_new = n_new + 1
+        set result = new
+      else
+        let n_neither = n_neither + 1
+        set result = neither
+      end
+    end
+    echo "wake trial $&trial: rdy $&rdy_ns ns after clk, wen $&wen_ns ns, wl0 $&wl_ns ns, word $&word, $result"
+    let trial = trial + 1
+  end
+  echo "wake_old = $&n_old"
+  echo "wake_new = $&n_new"
+  echo "wake_neither = $&n_neither"
+
+else
+  save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+  + v(xarr.wl0) v(xarr.wl15) v(xarr.xcols.sae) v(xarr.bl0) v(xarr.blb0) v(xarr.xcore.xcell0_0.q)
+  tran 0.5n 1495n
+
+  let vsup = -10
+  meas tran vsup find v(vdd) at=5n
+  let vhalf = vsup/2
+  if vsup < -5
+    echo "error: supply not measured"
+    quit 1
+  end
+
+  * read check: q sampled 0.3 ns before the next edge, expected checkerboard (word 0 = 0x5555)
+  let errors = 0
+  foreach start 360 680 1000
+    let good = 0
+    let w = 0
+    while w < 16
+      let tsample = ($start + 10*w + 9.7)*1e-9
+      let wodd = w - 2*floor(w/2)
+      let wrong = 0
+      foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        let qv = -10
+        meas tran qv find v(q$bit) at=$&tsample
+        let bodd = $bit - 2*floor($bit/2)
+        let want = (bodd eq wodd)
+        if qv < -5
+          let errors = errors + 1
+          let wrong = wrong + 1
+        else
+          let got = (qv gt vhalf)
+          if got ne want
+            let wrong = wrong + 1
+          end
+        end
+      end
+      if wrong eq 0
+        let good = good + 1
+      end
+      let w = w + 1
+    end
+    if $start eq 360
+      let words_zbb = good
+    end
+    if $start eq 680
+      let words_fbb = good
+    end
+    if $start eq 1000
+      let words_rbb = good
+    end
+  end
+  let words_ok = words_zbb + words_fbb + words_rbb
+
+  * latency: writes on edges 1 and 2 after rdy (words 14, 15) ignored, edge 3 (word 0) taken
+  let latency_ok = 1
+  foreach word 14 15 0
+    if $word eq 14
+      let tsample = 1469.7e-9
+      let wantodd = 0
+    end
+    if $word eq 15
+      let tsample = 1479.7e-9
+      let wantodd = 1
+    end
+    if $word eq 0
+      let tsample = 1489.7e-9
+      let wantodd = 1
+    end
     foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let qv = -10
       meas tran qv find v(q$bit) at=$&tsample
       let bodd = $bit - 2*floor($bit/2)
-      let want = (bodd eq wodd)
+      let want = (bodd eq wantodd)
+      let got = (qv gt vhalf)
       if qv < -5
         let errors = errors + 1
-        let wrong = wrong + 1
-      else
-        let got = (qv gt vhalf)
-        if got ne want
-          let wrong = wrong + 1
+        let latency_ok = 0
+      end
+      if got ne want
+        let latency_ok = 0
+      end
+    end
+  end
+
+  * access time, clk to q, every read from the second of each burst on
+  let t_access = 0
+  foreach start 360 680 1000
+    let w = 1
+    while w < 16
+      let tedge = ($start + 10*w)*1e-9
+      foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        let ta = -10
+        meas tran ta trig v(clk) val=$&vhalf rise=1 td=$&tedge targ v(q$bit) val=$&vhalf cross=1 td=$&tedge
+        if ta < -5
+          let errors = errors + 1
+          let ta = 1
+        end
+        if ta gt t_access
+          let t_access = ta
         end
       end
+      let w = w + 1
     end
-    if wrong eq 0
-      let good = good + 1
-    end
-    let w = w + 1
   end
-  if $start eq 360
-    let words_zbb = good
-  end
-  if $start eq 680
-    let words_fbb = good
-  end
-  if $start eq 1000
-    let words_rbb = good
-  end
-end
-let words_ok = words_zbb + words_fbb + words_rbb
 
-* latency: writes on edges 1 and 2 after rdy (words 14, 15) ignored, edge 3 (word 0) taken
-let latency_ok = 1
-foreach word 14 15 0
-  if $word eq 14
-    let tsample = 1469.7e-9
-    let wantodd = 0
-  end
-  if $word eq 15
-    let tsample = 1479.7e-9
-    let wantodd = 1
-  end
-  if $word eq 0
-    let tsample = 1489.7e-9
-    let wantodd = 1
-  end
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let qv = -10
-    meas tran qv find v(q$bit) at=$&tsample
-    let bodd = $bit - 2*floor($bit/2)
-    let want = (bodd eq wantodd)
-    let got = (qv gt vhalf)
-    if qv < -5
+  * wordline delay from clk, bitline split at sae and precharge level, one read per p-well level
+  let t_wl = 0
+  let split_min = 10
+  let pre_err = 0
+  foreach start 360 680 1000
+    let tedge = $start*1e-9
+    let tw = -10
+    meas tran tw trig v(clk) val=$&vhalf rise=1 td=$&tedge targ v(xarr.wl0) val=$&vhalf rise=1 td=$&tedge
+    let tsae = -10
+    meas tran tsae when v(xarr.xcols.sae)=$&vhalf rise=1 td=$&tedge
+    if tw < -5
       let errors = errors + 1
-      let latency_ok = 0
     end
-    if got ne want
-      let latency_ok = 0
+    if tw gt t_wl
+      let t_wl = tw
+    end
+    if tsae < -5
+      let errors = errors + 1
+      let tsae = tedge + 9e-9
+    end
+    let blsae = -10
+    let blbsae = -10
+    meas tran blsae find v(xarr.bl0) at=$&tsae
+    meas tran blbsae find v(xarr.blb0) at=$&tsae
+    if min(blsae, blbsae) < -5
+      let errors = errors + 1
+    end
+    let split = abs(blsae - blbsae)
+    if split lt split_min
+      let split_min = split
+    end
+    let tend = tedge + 9.9e-9
+    let blend = -10
+    let blbend = -10
+    meas tran blend find v(xarr.bl0) at=$&tend
+    meas tran blbend find v(xarr.blb0) at=$&tend
+    if min(blend, blbend) < -5
+      let errors = errors + 1
+    end
+    let droop = vsup - min(blend, blbend)
+    if droop gt pre_err
+      let pre_err = droop
     end
   end
-end
 
-* access time, clk to q, every read from the second of each burst on
-let t_access = 0
-foreach start 360 680 1000
-  let w = 1
-  while w < 16
-    let tedge = ($start + 10*w)*1e-9
-    foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      let ta = -10
-      meas tran ta trig v(clk) val=$&vhalf rise=1 td=$&tedge targ v(q$bit) val=$&vhalf cross=1 td=$&tedge
-      if ta < -5
-        let errors = errors + 1
-        let ta = 1
-      end
-      if ta gt t_access
-        let t_access = ta
-      end
+  * precharge after a full-swing write (word 15 at 190 ns, word 0 at 200 ns)
+  foreach tend 199.9e-9 209.9e-9
+    let blend = -10
+    let blbend = -10
+    meas tran blend find v(xarr.bl0) at=$tend
+    meas tran blbend find v(xarr.blb0) at=$tend
+    if min(blend, blbend) < -5
+      let errors = errors + 1
     end
-    let w = w + 1
+    let droop = vsup - min(blend, blbend)
+    if droop gt pre_err
+      let pre_err = droop
+    end
   end
-end
 
-* wordline delay from clk, bitline split at sae and precharge level, one read per p-well level
-let t_wl = 0
-let split_min = 10
-let pre_err = 0
-foreach start 360 680 1000
-  let tedge = $start*1e-9
-  let tw = -10
-  meas tran tw trig v(clk) val=$&vhalf rise=1 td=$&tedge targ v(xarr.wl0) val=$&vhalf rise=1 td=$&tedge
-  let tsae = -10
-  meas tran tsae when v(xarr.xcols.sae)=$&vhalf rise=1 td=$&tedge
-  if tw < -5
+  * cell (0,0) flips from 0 to 1 in the write at 200 ns
+  let t_flip = -10
+  meas tran t_flip trig v(xarr.wl0) val=$&vhalf rise=1 td=199n targ v(xarr.xcore.xcell0_0.q) val=$&vhalf rise=1 td=199n
+  if t_flip < -5
     let errors = errors + 1
+    let t_flip = 1
   end
-  if tw gt t_wl
-    let t_wl = tw
-  end
-  if tsae < -5
-    let errors = errors + 1
-    let tsae = tedge + 9e-9
-  end
-  let blsae = -10
-  let blbsae = -10
-  meas tran blsae find v(xarr.bl0) at=$&tsae
-  meas tran blbsae find v(xarr.blb0) at=$&tsae
-  if min(blsae, blbsae) < -5
-    let errors = errors + 1
-  end
-  let split = abs(blsae - blbsae)
-  if split lt split_min
-    let split_min = split
-  end
-  let tend = tedge + 9.9e-9
-  let blend = -10
-  let blbend = -10
-  meas tran blend find v(xarr.bl0) at=$&tend
-  meas tran blbend find v(xarr.blb0) at=$&tend
-  if min(blend, blbend) < -5
-    let errors = errors + 1
-  end
-  let droop = vsup - min(blend, blbend)
-  if droop gt pre_err
-    let pre_err = droop
-  end
-end
 
-* precharge after a full-swing write (word 15 at 190 ns, word 0 at 200 ns)
-foreach tend 199.9e-9 209.9e-9
-  let blend = -10
-  let blbend = -10
-  meas tran blend find v(xarr.bl0) at=$tend
-  meas tran blbend find v(xarr.blb0) at=$tend
-  if min(blend, blbend) < -5
-    let errors = errors + 1
+  if errors gt 0
+    echo "error: $&errors measurements failed"
+    quit 1
   end
-  let droop = vsup - min(blend, blbend)
-  if droop gt pre_err
-    let pre_err = droop
-  end
-end
 
-* cell (0,0) flips from 0 to 1 in the write at 200 ns
-let t_flip = -10
-meas tran t_flip trig v(xarr.wl0) val=$&vhalf rise=1 td=199n targ v(xarr.xcore.xcell0_0.q) val=$&vhalf rise=1 td=199n
-if t_flip < -5
-  let errors = errors + 1
-  let t_flip = 1
-end
+  let t_access_ns = t_access*1e9
+  let t_wl_ns = t_wl*1e9
+  let t_flip_ns = t_flip*1e9
+  let split_mv = split_min*1000
+  let pre_err_mv = pre_err*1000
+  echo "words_ok = $&words_ok"
+  echo "words_ok_zbb = $&words_zbb"
+  echo "words_ok_fbb = $&words_fbb"
+  echo "words_ok_rbb = $&words_rbb"
+  echo "latency_ok = $&latency_ok"
+  echo "t_access_ns = $&t_access_ns"
+  echo "t_wl_ns = $&t_wl_ns"
+  echo "split_mv = $&split_mv"
+  echo "pre_err_mv = $&pre_err_mv"
+  echo "t_flip_ns = $&t_flip_ns"
 
-if errors gt 0
-  echo "error: $&errors measurements failed"
-  quit 1
 end
-
-let t_access_ns = t_access*1e9
-let t_wl_ns = t_wl*1e9
-let t_flip_ns = t_flip*1e9
-let split_mv = split_min*1000
-let pre_err_mv = pre_err*1000
-echo "words_ok = $&words_ok"
-echo "words_ok_zbb = $&words_zbb"
-echo "words_ok_fbb = $&words_fbb"
-echo "words_ok_rbb = $&words_rbb"
-echo "latency_ok = $&latency_ok"
-echo "t_access_ns = $&t_access_ns"
-echo "t_wl_ns = $&t_wl_ns"
-echo "split_mv = $&split_mv"
-echo "pre_err_mv = $&pre_err_mv"
-echo "t_flip_ns = $&t_flip_ns"
 shell echo 'puts run_time_s=[expr {[clock milliseconds] / 1000.0 - [read [open start.ms]] / 1000.0}]' | tclsh
 .endc
 
