@@ -21,7 +21,7 @@
 
 * Wake trials, off in sign-off: wake_trials above 0 replaces the schedule below by short trials
 * with rdy falling across a write pulse, wake_first ns after its clock edge and 0.1 ns apart.
-.param wake_trials=0 wake_first=-0.5
+.param wake_trials=0 wake_first=-2.0
 .csparam wake_trials={wake_trials}
 .csparam wake_first={wake_first}
 .csparam vdd_v={vdd}

@@ -20,7 +20,7 @@ if {$jobs eq ""} { set jobs 3 }
 set out [file normalize $out]
 
 # first fall (ns after the write's clock edge), last fall, trials a chunk
-set first -0.5
+set first -2.0
 set last 8.5
 set chunk 15
 set config signoff/array.toml
