@@ -19,6 +19,10 @@
 
 .param vpw_zbb=0 vpw_fbb=0.25 vpw_rbb=-0.25
 
+* vpw_offset moves every level, to check the words at the edges of the well's excursion during
+* accesses in the whole macro; 0 in sign-off.
+.param vpw_offset=0
+
 * Wake trials, off in sign-off: wake_trials above 0 replaces the schedule below by short trials
 * with rdy falling across a write pulse, wake_first ns after its clock edge and 0.1 ns apart.
 .param wake_trials=0 wake_first=-2.0
@@ -31,7 +35,8 @@ Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 
 * p-well level: zbb for the writes and first read, fbb from 540 ns, rbb from 860 ns
-Vpw vpwsrc 0 pwl(0 {vpw_zbb} 540n {vpw_zbb} 541n {vpw_fbb} 860n {vpw_fbb} 861n {vpw_rbb})
+Vpw vpwsrc 0 pwl(0 {vpw_zbb+vpw_offset} 540n {vpw_zbb+vpw_offset} 541n {vpw_fbb+vpw_offset}
++ 860n {vpw_fbb+vpw_offset} 861n {vpw_rbb+vpw_offset})
 Rpw vpwsrc vpw 10k
 
 * clock bursts, rising edges at 20-510, 680-830, 1000-1150 and 1300-1480 ns

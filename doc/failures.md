@@ -206,3 +206,12 @@ The first whole-macro run with the array extracted stopped with an .ic syntax er
 
 ## Second code step lost the array load
 bbd_ac's first version of the two code steps changed the step's direction with a parameter and a reset. At ss, -40 C, 1.62 V the operating point after the reset left the array load out of its checkerboard, and the run failed its check (signoff run of signoff/bbdrv.toml). The direction is now a DC source that the control section alters, with no reset, and both steps start from the checkerboard at every point.
+
+## Wake trials spent their time in the operating point
+The first wake trials of array_rw ran one transient each on the extracted array, and two trials took 378 s at tt (signoff sim), about 130 s of each in the operating point. All trials of a run now share one transient of 60 ns a trial, 15 trials a run, about 16 to 17 minutes a run at tt and ss.
+
+## Wake trials read every word as zero
+In the first trial schedule two clock pulse sources ran in series and overlapped: the 35 ns pulse held clk high into the 40 ns one, so one synchroniser edge was lost and the read came an edge late, reading 0x0000 (array_rw wake trials, tt). The bench now has one continuous 100 MHz clock. The design was not at fault.
+
+## Wake sweep started after the capture boundary
+The first sweep of rdy's fall started 0.5 ns before the write's clock edge, but at ss, -40 C, 1.62 V ce is still captured when rdy falls 0.39 ns before clk at the array's pins, so the sweep never saw the boundary between old and new data. It now starts 2.0 ns before the edge.
