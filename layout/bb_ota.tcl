@@ -4,7 +4,63 @@ namespace eval bbd {
     namespace path ::lmon
 }
 
+# S/D columns of the booster's PMOS row start here; its devices stand on this line
+set bbd::sre_p_bottom 11.6
+
+# One booster row from x_start: places the plan's devices, draws each group's gate line with
+# its short gates joined to it, and appends their S/D and riser columns. A riser takes the gate
+# line up or down to its track in the gap after its group. Returns the right end and the
+# outermost gate line.
+proc bbd::sre_row {plan x_start side columns_var} {
+    upvar $columns_var columns
+    variable sre_p_bottom
+    set gap 0.9
+    set x $x_start
+    set previous 0.0
+    set group {}
+    set extreme [expr {$side eq "n" ? 1e9 : -1e9}]
+    foreach {kind a b c d e} $plan {
+        if {$kind eq "riser"} {
+            set x_riser [expr {$x + $previous + $gap / 2.0}]
+            set gates [lsort -real -index 1 $group]
+            set y_line [lindex $gates [expr {$side eq "n" ? 0 : "end"}] 1]
+            set x_left [expr {[lindex [lsort -real -index 0 $group] 0 0] - 0.23}]
+            rect m1 $x_left [expr {$y_line - 0.115}] [expr {$x_riser + 0.115}] [expr {$y_line + 0.115}]
+            foreach pair $group {
+                lassign $pair x_gate y_gate
+                if {$y_gate != $y_line} { vertical m1 $x_gate $y_gate $y_line 0.23 }
+            }
+            lappend columns $a $x_riser $y_line
+            set extreme [expr {$side eq "n" ? min($extreme, $y_line) : max($extreme, $y_line)}]
+            set group {}
+            set x $x_riser
+            set previous [expr {-$gap / 2.0}]
+            continue
+        }
+        set w $a
+        set l $b
+        set half [expr {$l / 2.0 + ($side eq "n" ? 0.29 : 0.47)}]
+        set x [expr {$x + $previous + $gap + $half}]
+        if {$side eq "n"} {
+            set y [expr {2.0 - $w / 2.0}]
+            set y_end 2.155
+            set y_gate [expr {$y - $w / 2.0 - 0.12}]
+        } else {
+            set y [expr {$sre_p_bottom + $w / 2.0 + 0.18}]
+            set y_end $sre_p_bottom
+            set y_gate [expr {$y + $w / 2.0 + 0.14}]
+        }
+        place sre_$kind $x $y
+        set offset [expr {$l / 2.0 + 0.145}]
+        lappend columns $c [expr {$x - $offset}] $y_end $d [expr {$x + $offset}] $y_end
+        lappend group [list $x $y_gate]
+        set previous $half
+    }
+    list $x $extreme
+}
+
 proc bbd::bb_ota {} {
+    variable sre_p_bottom
     # device cells
     set nfet sky130_fd_pr__nfet_g5v0d10v5
     set pfet sky130_fd_pr__pfet_g5v0d10v5
@@ -14,6 +70,12 @@ proc bbd::bb_ota {} {
     device ota_zres sky130_fd_pr__res_high_po_0p35 {l 12.5 guard 0}
     set cc_size 24.5
     device ota_cc sky130_fd_pr__cap_mim_m3_1 [list w $cc_size l $cc_size]
+    foreach {name w l} {n4l2 4 2 n1 1 0.5 n2 2 0.5 n6 6 0.5} {
+        device sre_$name $nfet [list w $w l $l guard 0 topc 0 botc 1]
+    }
+    foreach {name w l} {p8l2 8 2 p1 1 0.5 p5 5 0.5 q4 4 1} {
+        device sre_$name $pfet [list w $w l $l guard 0 topc 1 botc 0]
+    }
 
     load bb_ota
     box values -1000um -1000um 1000um 1000um
@@ -64,7 +126,8 @@ proc bbd::bb_ota {} {
         set track($net) $y_track
         set y_track [expr {$y_track + 0.8}]
     }
-    set track(cz) $track(vneg)
+    # cz keeps a short track of its own below vneg, because vneg runs on to the booster
+    set track(cz) [expr {$track(vneg) - 0.8}]
 
     # Columns as net, x and the y of their far end (riser: joined on metal3 instead), each
     # dropped to its own track with a via; the tracks then span their columns
@@ -216,6 +279,95 @@ proc bbd::bb_ota {} {
     via2 $x_out $track(out)
     lappend columns out $x_out riser
 
+
+    # Slew booster right of the Miller capacitor. Its rows share the channel tracks, and its own
+    # nets take the y of tracks that end before it (d2, cs, cz) and two more above vdd.
+    set x_sre [expr {$x_cc + 13.18 + 5.0}]
+    set track(x) $track(d2)
+    set track(cs2) $track(cs)
+    set track(y) $track(cz)
+    set track(m) [expr {$track(vdd) + 0.8}]
+    set track(m2) [expr {$track(vdd) + 1.6}]
+    set sre_tracks {x cs2 y m m2}
+
+    # booster NMOS row: tops level with the main row, gate lines below
+    set sre_n {
+        n4l2 4 2 vneg x ib
+        n4l2 4 2 vneg y ib
+        riser ib - - - -
+        n1 1 0.5 vneg x x
+        n6 6 0.5 vneg o1 x
+        n6 6 0.5 vneg o1 x
+        n6 6 0.5 vneg m x
+        riser x - - - -
+        n1 1 0.5 vneg y y
+        n2 2 0.5 vneg m2 y
+        riser y - - - -
+    }
+    # The ring sits 0.81 um from the end devices as in the main row, which keeps its thick-oxide
+    # strip joined to theirs.
+    set x1 [expr {$x_sre + 2.1}]
+    lassign [sre_row $sre_n [expr {$x1 - 0.09}] n columns] x2 y_low
+    set sre_n_ring [list $x1 [expr {$y_low - 1.08}] [expr {$x2 + 0.36}] [expr {$y_n + 3.1}]]
+    box_at {*}$sre_n_ring
+    sky130::mvsubconn_guard_draw
+    lassign $sre_n_ring x1 y1 x2 y2
+    set sre_dnwell [list [expr {$x1 - 2.0}] [expr {$y1 - 2.0}] [expr {$x2 + 2.0}] [expr {$y2 + 2.0}]]
+    box_at {*}$sre_dnwell
+    sky130::mvdeep_nwell_draw
+    mcon $x1 $y2
+    lappend columns vneg $x1 $y2
+    set x_tap $x1
+    set y_tap [expr {[lindex $sre_dnwell 3] + 0.03}]
+    mcon $x_tap $y_tap
+    lappend columns vdd $x_tap $y_tap
+
+    # Booster PMOS row above its own tracks, gate lines on top. It starts right of the NMOS row,
+    # because columns of both rows share the channel.
+    set sre_p {
+        p8l2 8 2 vdd cs2 pb
+        p8l2 8 2 vdd cs2 pb
+        p8l2 8 2 vdd cs2 pb
+        riser pb - - - -
+        p1 1 0.5 vdd m m
+        p5 5 0.5 vdd out m
+        p5 5 0.5 vdd out m
+        p5 5 0.5 vdd out m
+        p5 5 0.5 vdd out m
+        riser m - - - -
+        p1 1 0.5 vdd m2 m2
+        p1 1 0.5 vdd o1 m2
+        riser m2 - - - -
+    }
+    set x1 [expr {[lindex $sre_n_ring 2] + 1.0}]
+    lassign [sre_row $sre_p [expr {$x1 + 0.2}] p columns] x2 y_high
+    set sre_p_ring [list $x1 [expr {$sre_p_bottom - 0.6}] [expr {$x2 + 0.4}] [expr {$y_high + 0.76}]]
+    box_at {*}$sre_p_ring
+    sky130::mvnwell_draw
+    lassign $sre_p_ring x1 y1 x2 y2
+    mcon $x1 $y1
+    lappend columns vdd $x1 $y1
+
+    # booster pair in a well of its own on cs2, gates up to the input lines
+    set x_qx [expr {$x2 + 3.0 + 1.39}]
+    set y_qc [expr {$sre_p_bottom + 2.18}]
+    foreach {kind x drain gate} [list QX $x_qx x inn QY [expr {$x_qx + $pitch_q}] y inp] {
+        place sre_q4 $x $y_qc
+        lappend columns cs2 [expr {$x - 0.645}] $sre_p_bottom $drain [expr {$x + 0.645}] $sre_p_bottom
+        set y_line [expr {$gate eq "inp" ? $y_inp : $y_inn}]
+        vertical m1 $x [expr {$y_qc + 2.14}] $y_line 0.23
+        via1 $x $y_line
+        lappend line($gate) $x
+    }
+    set sre_q_ring [list [expr {$x_qx - 1.39}] [expr {$y_qc - 2.785}] \
+        [expr {$x_qx + $pitch_q + 1.39}] [expr {$y_qc + 1.82 + 1.08}]]
+    box_at {*}$sre_q_ring
+    sky130::mvnwell_draw
+    lassign $sre_q_ring x1 y1 x2 y2
+    mcon $x1 $y1
+    lappend columns cs2 $x1 $y1
+    set sre_right [expr {max($x2, [lindex $sre_dnwell 2])}]
+
     # columns to their tracks
     foreach {net x y} $columns {
         lappend drops($net) $x
@@ -226,7 +378,7 @@ proc bbd::bb_ota {} {
 
     # tracks, the port nets out to the left edge
     set ports {vneg ib out vdd}
-    foreach net [concat $tracks cz] {
+    foreach net [concat $tracks cz $sre_tracks] {
         set xs [lsort -real $drops($net)]
         set left [expr {[lindex $xs 0] - 0.3}]
         if {$net in $ports} { set left 0.0 }
@@ -238,8 +390,9 @@ proc bbd::bb_ota {} {
     }
 
     # substrate guard ring on vss round the block
-    set right [expr {$x_cc + 13.18 + 1.2}]
-    set guard [list 0.9 [expr {[lindex $dnwell 1] - 1.6}] $right [expr {$y_inp + 1.0}]]
+    set right [expr {$sre_right + 1.6}]
+    set bottom [expr {min([lindex $dnwell 1], [lindex $sre_dnwell 1]) - 1.6}]
+    set guard [list 0.9 $bottom $right [expr {$y_inp + 1.0}]]
     box_at {*}$guard
     sky130::subconn_guard_draw
     lassign $guard x1 y1 x2 y2
