@@ -5,13 +5,26 @@
 .include ../cells/bbdrv.spice
 .include ../cells/pwell.spice
 .include ../cells/bitcell.spice
+.include ../cells/replica.spice
 .include ../cells/mirror.spice
+.include ../cells/intcap.spice
+.include ../cells/cmp.spice
+.include ../cells/lmon_core.spice
+.include vgrep.inc
 
-.param vbbref=0.5 tedge=0.2u trf=100p
-
-* cycles of clk_cal in the apply step, as cal_seq's N_BIAS
+* Each step runs a calibration as cal_seq does (N_SETTLE = 10, N_WIN = 40, clear and evaluate,
+* N_BIAS = 11 cycles of clk_cal at 10 MHz), so that the code changes at tedge, when APPLY
+* resets the integrators, as in the macro.
+.param vbbref=0.5 trf=100p
+.param t_settle=0.2u
+.param t_window={t_settle + 10*100n}
+.param t_clear={t_window + 40*100n}
+.param t_eval={t_clear + 100n}
+.param tedge={t_eval + 100n}
 .param n_bias=11
 .csparam t_apply_end={tedge + n_bias*100n}
+.csparam t_edge={tedge}
+.csparam t_stop={tedge + 3u}
 
 * The trapezoidal rule rang on the RC sections of an earlier well model once the step grew to
 * 10 ns, which showed up as a false 5 mV excursion 2.5 us after the edge, so the step runs with
@@ -35,12 +48,37 @@ Vsense vdd vdd_ota 0
 Vref vref 0 {vbbref}
 Rref vref vbbref 10k
 
-* OTA bias from the 100 nA reference through the monitor's x20 mirror, replica off and
-* integrating nodes held at ground as in retention
+* OTA bias from the 100 nA reference through the monitor's x20 mirror. The whole monitor is
+* here, because APPLY resets integrators charged in the window, and that reset kicks the mirror
+* gates and so the OTA bias during the step (design review, finding 28).
 Iiref iref 0 100n
 Riref iref 0 1G
-Xmirror rep iref iota vss vss vss vss vss vdd vss mirror
+Xmon vgrep vssrep iref en_rep int_rst cmp_clr cmp_en lo hi iota vdd vss lmon_core
 Viota iota ib 0
+
+* The die of the calibration as in top: a slow die (1 nA at tt) for the step from RBB to FBB, a
+* leaky one (10 uA at tt) for the step from FBB to RBB. die selects it, 0 slow and 1 leaky.
+Vdie die 0 DC 0
+Bvgrep vgrep_src 0 V = (1 - v(die)) * (vg_slow_a0 + vg_slow_a1 * temper + vg_slow_a2 * temper * temper)
++ + v(die) * (vg_leaky_a0 + vg_leaky_a1 * temper + vg_leaky_a2 * temper * temper)
+Rvgrep vgrep_src vgrep 10k
+Vssrep vssrep_src 0 0
+Rssrep vssrep vssrep_src 10k
+
+* Monitor controls through kit buffers, retention levels at time zero: replica off,
+* integrators held in reset
+Ven_rep en_rep_drive 0 PWL(0 0 {t_settle} 0 {t_settle+trf} {vdd} {tedge} {vdd} {tedge+trf} 0)
+Vint_rst int_rst_drive 0 PWL(0 {vdd} {t_window} {vdd} {t_window+trf} 0 {tedge} 0 {tedge+trf} {vdd})
+Vcmp_clr cmp_clr_drive 0 PWL(0 0 {t_clear} 0 {t_clear+trf} {vdd} {t_eval} {vdd} {t_eval+trf} 0)
+Vcmp_en cmp_en_drive 0 PWL(0 0 {t_eval} 0 {t_eval+trf} {vdd} {tedge} {vdd} {tedge+trf} 0)
+Xbuf_en_rep en_rep_drive vss vss vdd vdd en_rep sky130_fd_sc_hd__buf_2
+Xbuf_int_rst int_rst_drive vss vss vdd vdd int_rst sky130_fd_sc_hd__buf_2
+Xbuf_cmp_clr cmp_clr_drive vss vss vdd vdd cmp_clr sky130_fd_sc_hd__buf_2
+Xbuf_cmp_en cmp_en_drive vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2
+
+* wire estimates of the macro (cells/sram_abb.spice)
+Cw_iota iota vss 15f
+Cw_vpw vpw vss 20f
 
 * Code through kit buffers. The DC sources select the code of each operating point; the step
 * sources are zero at time zero, so that the operating points never see them, and turn one
@@ -111,6 +149,10 @@ Xc14 bit bit wl vdda vss vpw bitcell
 Xc15 bit bit wl vdda vss vpw bitcell
 .ends
 Xwell vpw well vdd pwell
+
+* The extracted array carries 0.70 pF of wiring on its p-well, to vdda (0.30 pF), the wordlines
+* (0.13 pF), the bitlines (0.12 pF) and the cell nodes (0.13 pF), all still during a step.
+Cw_array well vss 0.7p
 Xrow0 vdd vss vdd vss well row_even
 Xrow1 vdd vss vdd vss well row_odd
 Xrow2 vdd vss vdd vss well row_even
@@ -214,11 +256,14 @@ let vpw_none_mv = 0
 let t_settle_us = 0
 let t_settle_25mv_us = 0
 let vpw_apply_err_mv = 0
+let vpw_overshoot_mv = 0
 let held_ok = 0
 foreach direction down up
   let t_settle_us_$direction = 0
   let t_settle_25mv_us_$direction = 0
   let vpw_apply_err_mv_$direction = 0
+  let vpw_overshoot_mv_$direction = 0
+  let iota_apply_ua_$direction = 0
 end
 foreach code rbb zbb fbb
   let pm_$code = 0
@@ -301,11 +346,12 @@ foreach code rbb zbb fbb
   end
 end
 
-* Code steps at tedge: FBB to RBB, where the OTA's second stage sinks the well current, then
-* RBB to FBB, where its class-A source must charge the well.
+* Code steps at tedge: FBB to RBB after a leaky die's window, where the OTA's second stage
+* sinks the well current, then RBB to FBB after a slow die's, where its booster must source it.
 let t_settle_us = 0
 let t_settle_25mv_us = 0
 let vpw_apply_err_mv = 0
+let vpw_overshoot_mv = 0
 let held_ok = 1
 foreach direction down up
   strcmp sourcing $direction up
@@ -316,15 +362,16 @@ foreach direction down up
     alter vstep_sign dc = -1
     alter vrbb dc = $&vsup
     alter vfbb dc = 0
+    alter vdie dc = 0
   else
     alter vstep_sign dc = 1
     alter vrbb dc = 0
     alter vfbb dc = $&vsup
+    alter vdie dc = 1
   end
-  tran 1n 3.2u 0 10n
+  tran 1n $&t_stop 0 10n
 
-  * code edge, equal to .param tedge
-  let tedge = 0.2e-6
+  let tedge = t_edge
   let final = v(well)[length(v(well)) - 1]
   let level_after = level_rbb
   if $sourcing = 0
@@ -360,6 +407,26 @@ foreach direction down up
   if vpw_apply_err_mv_$direction gt vpw_apply_err_mv
     let vpw_apply_err_mv = vpw_apply_err_mv_$direction
   end
+
+  * overshoot beyond the final level after the code edge
+  let vpw_peak = 1e30
+  if $sourcing = 0
+    meas tran vpw_peak max v(well) from=$&tedge to=$&t_stop
+    let vpw_overshoot_mv_$direction = 1000 * (vpw_peak - final)
+  else
+    meas tran vpw_peak min v(well) from=$&tedge to=$&t_stop
+    let vpw_overshoot_mv_$direction = 1000 * (final - vpw_peak)
+  end
+  if vpw_peak gt 1e29
+    echo "ERROR: p-well peak after the code edge not measured"
+    let missing = missing + 1
+  end
+  if vpw_overshoot_mv_$direction gt vpw_overshoot_mv
+    let vpw_overshoot_mv = vpw_overshoot_mv_$direction
+  end
+  let iota_apply = 1e30
+  meas tran iota_apply find i(viota) at=$&t_apply_end
+  let iota_apply_ua_$direction = 1e6 * iota_apply
 
   * Held data, first (0) and last (15) rows: each checked cell
   * must hold its checkerboard value by half the supply, before the step and at the end.
@@ -436,6 +503,11 @@ echo "iota_ua = $&iota_zbb"
 echo "iota_rbb_ua = $&iota_rbb"
 echo "iota_fbb_ua = $&iota_fbb"
 echo "vpw_apply_err_mv = $&vpw_apply_err_mv"
+echo "vpw_overshoot_mv = $&vpw_overshoot_mv"
+echo "vpw_overshoot_down_mv = $&vpw_overshoot_mv_down"
+echo "vpw_overshoot_up_mv = $&vpw_overshoot_mv_up"
+echo "iota_apply_down_ua = $&iota_apply_ua_down"
+echo "iota_apply_up_ua = $&iota_apply_ua_up"
 echo "held_ok = $&held_ok"
 echo "t_settle_down_us = $&t_settle_us_down"
 echo "t_settle_up_us = $&t_settle_us_up"
