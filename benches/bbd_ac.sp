@@ -154,21 +154,16 @@ Xwell vpw well vdd pwell
 * (0.13 pF), the bitlines (0.12 pF) and the cell nodes (0.13 pF), all still during a step.
 Cw_array well vss 0.7p
 Xrow0 vdd vss vdd vss well row_even
-Xrow1 vdd vss vdd vss well row_odd
-Xrow2 vdd vss vdd vss well row_even
-Xrow3 vdd vss vdd vss well row_odd
-Xrow4 vdd vss vdd vss well row_even
-Xrow5 vdd vss vdd vss well row_odd
-Xrow6 vdd vss vdd vss well row_even
-Xrow7 vdd vss vdd vss well row_odd
-Xrow8 vdd vss vdd vss well row_even
-Xrow9 vdd vss vdd vss well row_odd
-Xrow10 vdd vss vdd vss well row_even
-Xrow11 vdd vss vdd vss well row_odd
-Xrow12 vdd vss vdd vss well row_even
-Xrow13 vdd vss vdd vss well row_odd
-Xrow14 vdd vss vdd vss well row_even
 Xrow15 vdd vss vdd vss well row_odd
+
+* Rows 1 to 14 are their 224 cells' NMOS as the well sees them, each node at its held level,
+* because 224 latches more cost most of the bench's time and none of them is checked. In a
+* cell with q low the pull-down on q is on and the other off, both access devices off; a cell
+* with q high has the same four devices mirrored.
+XPD_on vss vdd vss well sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 m=224
+XPD_off vdd vss vss well sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 m=224
+XPG_low vdd vss vss well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=224
+XPG_high vdd vss vdd well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=224
 
 * The checkerboard is set at top level, because a .nodeset inside a subcircuit is ignored and
 * left every cell balanced at q = qb in the first cut of this bench.
@@ -176,62 +171,6 @@ Xrow15 vdd vss vdd vss well row_odd
 + v(xrow0.xc8.q)=0 v(xrow0.xc9.q)={vdd} v(xrow0.xc10.q)=0 v(xrow0.xc11.q)={vdd} v(xrow0.xc12.q)=0 v(xrow0.xc13.q)={vdd} v(xrow0.xc14.q)=0 v(xrow0.xc15.q)={vdd}
 .nodeset v(xrow0.xc0.qb)={vdd} v(xrow0.xc1.qb)=0 v(xrow0.xc2.qb)={vdd} v(xrow0.xc3.qb)=0 v(xrow0.xc4.qb)={vdd} v(xrow0.xc5.qb)=0 v(xrow0.xc6.qb)={vdd} v(xrow0.xc7.qb)=0
 + v(xrow0.xc8.qb)={vdd} v(xrow0.xc9.qb)=0 v(xrow0.xc10.qb)={vdd} v(xrow0.xc11.qb)=0 v(xrow0.xc12.qb)={vdd} v(xrow0.xc13.qb)=0 v(xrow0.xc14.qb)={vdd} v(xrow0.xc15.qb)=0
-.nodeset v(xrow1.xc0.q)={vdd} v(xrow1.xc1.q)=0 v(xrow1.xc2.q)={vdd} v(xrow1.xc3.q)=0 v(xrow1.xc4.q)={vdd} v(xrow1.xc5.q)=0 v(xrow1.xc6.q)={vdd} v(xrow1.xc7.q)=0
-+ v(xrow1.xc8.q)={vdd} v(xrow1.xc9.q)=0 v(xrow1.xc10.q)={vdd} v(xrow1.xc11.q)=0 v(xrow1.xc12.q)={vdd} v(xrow1.xc13.q)=0 v(xrow1.xc14.q)={vdd} v(xrow1.xc15.q)=0
-.nodeset v(xrow1.xc0.qb)=0 v(xrow1.xc1.qb)={vdd} v(xrow1.xc2.qb)=0 v(xrow1.xc3.qb)={vdd} v(xrow1.xc4.qb)=0 v(xrow1.xc5.qb)={vdd} v(xrow1.xc6.qb)=0 v(xrow1.xc7.qb)={vdd}
-+ v(xrow1.xc8.qb)=0 v(xrow1.xc9.qb)={vdd} v(xrow1.xc10.qb)=0 v(xrow1.xc11.qb)={vdd} v(xrow1.xc12.qb)=0 v(xrow1.xc13.qb)={vdd} v(xrow1.xc14.qb)=0 v(xrow1.xc15.qb)={vdd}
-.nodeset v(xrow2.xc0.q)=0 v(xrow2.xc1.q)={vdd} v(xrow2.xc2.q)=0 v(xrow2.xc3.q)={vdd} v(xrow2.xc4.q)=0 v(xrow2.xc5.q)={vdd} v(xrow2.xc6.q)=0 v(xrow2.xc7.q)={vdd}
-+ v(xrow2.xc8.q)=0 v(xrow2.xc9.q)={vdd} v(xrow2.xc10.q)=0 v(xrow2.xc11.q)={vdd} v(xrow2.xc12.q)=0 v(xrow2.xc13.q)={vdd} v(xrow2.xc14.q)=0 v(xrow2.xc15.q)={vdd}
-.nodeset v(xrow2.xc0.qb)={vdd} v(xrow2.xc1.qb)=0 v(xrow2.xc2.qb)={vdd} v(xrow2.xc3.qb)=0 v(xrow2.xc4.qb)={vdd} v(xrow2.xc5.qb)=0 v(xrow2.xc6.qb)={vdd} v(xrow2.xc7.qb)=0
-+ v(xrow2.xc8.qb)={vdd} v(xrow2.xc9.qb)=0 v(xrow2.xc10.qb)={vdd} v(xrow2.xc11.qb)=0 v(xrow2.xc12.qb)={vdd} v(xrow2.xc13.qb)=0 v(xrow2.xc14.qb)={vdd} v(xrow2.xc15.qb)=0
-.nodeset v(xrow3.xc0.q)={vdd} v(xrow3.xc1.q)=0 v(xrow3.xc2.q)={vdd} v(xrow3.xc3.q)=0 v(xrow3.xc4.q)={vdd} v(xrow3.xc5.q)=0 v(xrow3.xc6.q)={vdd} v(xrow3.xc7.q)=0
-+ v(xrow3.xc8.q)={vdd} v(xrow3.xc9.q)=0 v(xrow3.xc10.q)={vdd} v(xrow3.xc11.q)=0 v(xrow3.xc12.q)={vdd} v(xrow3.xc13.q)=0 v(xrow3.xc14.q)={vdd} v(xrow3.xc15.q)=0
-.nodeset v(xrow3.xc0.qb)=0 v(xrow3.xc1.qb)={vdd} v(xrow3.xc2.qb)=0 v(xrow3.xc3.qb)={vdd} v(xrow3.xc4.qb)=0 v(xrow3.xc5.qb)={vdd} v(xrow3.xc6.qb)=0 v(xrow3.xc7.qb)={vdd}
-+ v(xrow3.xc8.qb)=0 v(xrow3.xc9.qb)={vdd} v(xrow3.xc10.qb)=0 v(xrow3.xc11.qb)={vdd} v(xrow3.xc12.qb)=0 v(xrow3.xc13.qb)={vdd} v(xrow3.xc14.qb)=0 v(xrow3.xc15.qb)={vdd}
-.nodeset v(xrow4.xc0.q)=0 v(xrow4.xc1.q)={vdd} v(xrow4.xc2.q)=0 v(xrow4.xc3.q)={vdd} v(xrow4.xc4.q)=0 v(xrow4.xc5.q)={vdd} v(xrow4.xc6.q)=0 v(xrow4.xc7.q)={vdd}
-+ v(xrow4.xc8.q)=0 v(xrow4.xc9.q)={vdd} v(xrow4.xc10.q)=0 v(xrow4.xc11.q)={vdd} v(xrow4.xc12.q)=0 v(xrow4.xc13.q)={vdd} v(xrow4.xc14.q)=0 v(xrow4.xc15.q)={vdd}
-.nodeset v(xrow4.xc0.qb)={vdd} v(xrow4.xc1.qb)=0 v(xrow4.xc2.qb)={vdd} v(xrow4.xc3.qb)=0 v(xrow4.xc4.qb)={vdd} v(xrow4.xc5.qb)=0 v(xrow4.xc6.qb)={vdd} v(xrow4.xc7.qb)=0
-+ v(xrow4.xc8.qb)={vdd} v(xrow4.xc9.qb)=0 v(xrow4.xc10.qb)={vdd} v(xrow4.xc11.qb)=0 v(xrow4.xc12.qb)={vdd} v(xrow4.xc13.qb)=0 v(xrow4.xc14.qb)={vdd} v(xrow4.xc15.qb)=0
-.nodeset v(xrow5.xc0.q)={vdd} v(xrow5.xc1.q)=0 v(xrow5.xc2.q)={vdd} v(xrow5.xc3.q)=0 v(xrow5.xc4.q)={vdd} v(xrow5.xc5.q)=0 v(xrow5.xc6.q)={vdd} v(xrow5.xc7.q)=0
-+ v(xrow5.xc8.q)={vdd} v(xrow5.xc9.q)=0 v(xrow5.xc10.q)={vdd} v(xrow5.xc11.q)=0 v(xrow5.xc12.q)={vdd} v(xrow5.xc13.q)=0 v(xrow5.xc14.q)={vdd} v(xrow5.xc15.q)=0
-.nodeset v(xrow5.xc0.qb)=0 v(xrow5.xc1.qb)={vdd} v(xrow5.xc2.qb)=0 v(xrow5.xc3.qb)={vdd} v(xrow5.xc4.qb)=0 v(xrow5.xc5.qb)={vdd} v(xrow5.xc6.qb)=0 v(xrow5.xc7.qb)={vdd}
-+ v(xrow5.xc8.qb)=0 v(xrow5.xc9.qb)={vdd} v(xrow5.xc10.qb)=0 v(xrow5.xc11.qb)={vdd} v(xrow5.xc12.qb)=0 v(xrow5.xc13.qb)={vdd} v(xrow5.xc14.qb)=0 v(xrow5.xc15.qb)={vdd}
-.nodeset v(xrow6.xc0.q)=0 v(xrow6.xc1.q)={vdd} v(xrow6.xc2.q)=0 v(xrow6.xc3.q)={vdd} v(xrow6.xc4.q)=0 v(xrow6.xc5.q)={vdd} v(xrow6.xc6.q)=0 v(xrow6.xc7.q)={vdd}
-+ v(xrow6.xc8.q)=0 v(xrow6.xc9.q)={vdd} v(xrow6.xc10.q)=0 v(xrow6.xc11.q)={vdd} v(xrow6.xc12.q)=0 v(xrow6.xc13.q)={vdd} v(xrow6.xc14.q)=0 v(xrow6.xc15.q)={vdd}
-.nodeset v(xrow6.xc0.qb)={vdd} v(xrow6.xc1.qb)=0 v(xrow6.xc2.qb)={vdd} v(xrow6.xc3.qb)=0 v(xrow6.xc4.qb)={vdd} v(xrow6.xc5.qb)=0 v(xrow6.xc6.qb)={vdd} v(xrow6.xc7.qb)=0
-+ v(xrow6.xc8.qb)={vdd} v(xrow6.xc9.qb)=0 v(xrow6.xc10.qb)={vdd} v(xrow6.xc11.qb)=0 v(xrow6.xc12.qb)={vdd} v(xrow6.xc13.qb)=0 v(xrow6.xc14.qb)={vdd} v(xrow6.xc15.qb)=0
-.nodeset v(xrow7.xc0.q)={vdd} v(xrow7.xc1.q)=0 v(xrow7.xc2.q)={vdd} v(xrow7.xc3.q)=0 v(xrow7.xc4.q)={vdd} v(xrow7.xc5.q)=0 v(xrow7.xc6.q)={vdd} v(xrow7.xc7.q)=0
-+ v(xrow7.xc8.q)={vdd} v(xrow7.xc9.q)=0 v(xrow7.xc10.q)={vdd} v(xrow7.xc11.q)=0 v(xrow7.xc12.q)={vdd} v(xrow7.xc13.q)=0 v(xrow7.xc14.q)={vdd} v(xrow7.xc15.q)=0
-.nodeset v(xrow7.xc0.qb)=0 v(xrow7.xc1.qb)={vdd} v(xrow7.xc2.qb)=0 v(xrow7.xc3.qb)={vdd} v(xrow7.xc4.qb)=0 v(xrow7.xc5.qb)={vdd} v(xrow7.xc6.qb)=0 v(xrow7.xc7.qb)={vdd}
-+ v(xrow7.xc8.qb)=0 v(xrow7.xc9.qb)={vdd} v(xrow7.xc10.qb)=0 v(xrow7.xc11.qb)={vdd} v(xrow7.xc12.qb)=0 v(xrow7.xc13.qb)={vdd} v(xrow7.xc14.qb)=0 v(xrow7.xc15.qb)={vdd}
-.nodeset v(xrow8.xc0.q)=0 v(xrow8.xc1.q)={vdd} v(xrow8.xc2.q)=0 v(xrow8.xc3.q)={vdd} v(xrow8.xc4.q)=0 v(xrow8.xc5.q)={vdd} v(xrow8.xc6.q)=0 v(xrow8.xc7.q)={vdd}
-+ v(xrow8.xc8.q)=0 v(xrow8.xc9.q)={vdd} v(xrow8.xc10.q)=0 v(xrow8.xc11.q)={vdd} v(xrow8.xc12.q)=0 v(xrow8.xc13.q)={vdd} v(xrow8.xc14.q)=0 v(xrow8.xc15.q)={vdd}
-.nodeset v(xrow8.xc0.qb)={vdd} v(xrow8.xc1.qb)=0 v(xrow8.xc2.qb)={vdd} v(xrow8.xc3.qb)=0 v(xrow8.xc4.qb)={vdd} v(xrow8.xc5.qb)=0 v(xrow8.xc6.qb)={vdd} v(xrow8.xc7.qb)=0
-+ v(xrow8.xc8.qb)={vdd} v(xrow8.xc9.qb)=0 v(xrow8.xc10.qb)={vdd} v(xrow8.xc11.qb)=0 v(xrow8.xc12.qb)={vdd} v(xrow8.xc13.qb)=0 v(xrow8.xc14.qb)={vdd} v(xrow8.xc15.qb)=0
-.nodeset v(xrow9.xc0.q)={vdd} v(xrow9.xc1.q)=0 v(xrow9.xc2.q)={vdd} v(xrow9.xc3.q)=0 v(xrow9.xc4.q)={vdd} v(xrow9.xc5.q)=0 v(xrow9.xc6.q)={vdd} v(xrow9.xc7.q)=0
-+ v(xrow9.xc8.q)={vdd} v(xrow9.xc9.q)=0 v(xrow9.xc10.q)={vdd} v(xrow9.xc11.q)=0 v(xrow9.xc12.q)={vdd} v(xrow9.xc13.q)=0 v(xrow9.xc14.q)={vdd} v(xrow9.xc15.q)=0
-.nodeset v(xrow9.xc0.qb)=0 v(xrow9.xc1.qb)={vdd} v(xrow9.xc2.qb)=0 v(xrow9.xc3.qb)={vdd} v(xrow9.xc4.qb)=0 v(xrow9.xc5.qb)={vdd} v(xrow9.xc6.qb)=0 v(xrow9.xc7.qb)={vdd}
-+ v(xrow9.xc8.qb)=0 v(xrow9.xc9.qb)={vdd} v(xrow9.xc10.qb)=0 v(xrow9.xc11.qb)={vdd} v(xrow9.xc12.qb)=0 v(xrow9.xc13.qb)={vdd} v(xrow9.xc14.qb)=0 v(xrow9.xc15.qb)={vdd}
-.nodeset v(xrow10.xc0.q)=0 v(xrow10.xc1.q)={vdd} v(xrow10.xc2.q)=0 v(xrow10.xc3.q)={vdd} v(xrow10.xc4.q)=0 v(xrow10.xc5.q)={vdd} v(xrow10.xc6.q)=0 v(xrow10.xc7.q)={vdd}
-+ v(xrow10.xc8.q)=0 v(xrow10.xc9.q)={vdd} v(xrow10.xc10.q)=0 v(xrow10.xc11.q)={vdd} v(xrow10.xc12.q)=0 v(xrow10.xc13.q)={vdd} v(xrow10.xc14.q)=0 v(xrow10.xc15.q)={vdd}
-.nodeset v(xrow10.xc0.qb)={vdd} v(xrow10.xc1.qb)=0 v(xrow10.xc2.qb)={vdd} v(xrow10.xc3.qb)=0 v(xrow10.xc4.qb)={vdd} v(xrow10.xc5.qb)=0 v(xrow10.xc6.qb)={vdd} v(xrow10.xc7.qb)=0
-+ v(xrow10.xc8.qb)={vdd} v(xrow10.xc9.qb)=0 v(xrow10.xc10.qb)={vdd} v(xrow10.xc11.qb)=0 v(xrow10.xc12.qb)={vdd} v(xrow10.xc13.qb)=0 v(xrow10.xc14.qb)={vdd} v(xrow10.xc15.qb)=0
-.nodeset v(xrow11.xc0.q)={vdd} v(xrow11.xc1.q)=0 v(xrow11.xc2.q)={vdd} v(xrow11.xc3.q)=0 v(xrow11.xc4.q)={vdd} v(xrow11.xc5.q)=0 v(xrow11.xc6.q)={vdd} v(xrow11.xc7.q)=0
-+ v(xrow11.xc8.q)={vdd} v(xrow11.xc9.q)=0 v(xrow11.xc10.q)={vdd} v(xrow11.xc11.q)=0 v(xrow11.xc12.q)={vdd} v(xrow11.xc13.q)=0 v(xrow11.xc14.q)={vdd} v(xrow11.xc15.q)=0
-.nodeset v(xrow11.xc0.qb)=0 v(xrow11.xc1.qb)={vdd} v(xrow11.xc2.qb)=0 v(xrow11.xc3.qb)={vdd} v(xrow11.xc4.qb)=0 v(xrow11.xc5.qb)={vdd} v(xrow11.xc6.qb)=0 v(xrow11.xc7.qb)={vdd}
-+ v(xrow11.xc8.qb)=0 v(xrow11.xc9.qb)={vdd} v(xrow11.xc10.qb)=0 v(xrow11.xc11.qb)={vdd} v(xrow11.xc12.qb)=0 v(xrow11.xc13.qb)={vdd} v(xrow11.xc14.qb)=0 v(xrow11.xc15.qb)={vdd}
-.nodeset v(xrow12.xc0.q)=0 v(xrow12.xc1.q)={vdd} v(xrow12.xc2.q)=0 v(xrow12.xc3.q)={vdd} v(xrow12.xc4.q)=0 v(xrow12.xc5.q)={vdd} v(xrow12.xc6.q)=0 v(xrow12.xc7.q)={vdd}
-+ v(xrow12.xc8.q)=0 v(xrow12.xc9.q)={vdd} v(xrow12.xc10.q)=0 v(xrow12.xc11.q)={vdd} v(xrow12.xc12.q)=0 v(xrow12.xc13.q)={vdd} v(xrow12.xc14.q)=0 v(xrow12.xc15.q)={vdd}
-.nodeset v(xrow12.xc0.qb)={vdd} v(xrow12.xc1.qb)=0 v(xrow12.xc2.qb)={vdd} v(xrow12.xc3.qb)=0 v(xrow12.xc4.qb)={vdd} v(xrow12.xc5.qb)=0 v(xrow12.xc6.qb)={vdd} v(xrow12.xc7.qb)=0
-+ v(xrow12.xc8.qb)={vdd} v(xrow12.xc9.qb)=0 v(xrow12.xc10.qb)={vdd} v(xrow12.xc11.qb)=0 v(xrow12.xc12.qb)={vdd} v(xrow12.xc13.qb)=0 v(xrow12.xc14.qb)={vdd} v(xrow12.xc15.qb)=0
-.nodeset v(xrow13.xc0.q)={vdd} v(xrow13.xc1.q)=0 v(xrow13.xc2.q)={vdd} v(xrow13.xc3.q)=0 v(xrow13.xc4.q)={vdd} v(xrow13.xc5.q)=0 v(xrow13.xc6.q)={vdd} v(xrow13.xc7.q)=0
-+ v(xrow13.xc8.q)={vdd} v(xrow13.xc9.q)=0 v(xrow13.xc10.q)={vdd} v(xrow13.xc11.q)=0 v(xrow13.xc12.q)={vdd} v(xrow13.xc13.q)=0 v(xrow13.xc14.q)={vdd} v(xrow13.xc15.q)=0
-.nodeset v(xrow13.xc0.qb)=0 v(xrow13.xc1.qb)={vdd} v(xrow13.xc2.qb)=0 v(xrow13.xc3.qb)={vdd} v(xrow13.xc4.qb)=0 v(xrow13.xc5.qb)={vdd} v(xrow13.xc6.qb)=0 v(xrow13.xc7.qb)={vdd}
-+ v(xrow13.xc8.qb)=0 v(xrow13.xc9.qb)={vdd} v(xrow13.xc10.qb)=0 v(xrow13.xc11.qb)={vdd} v(xrow13.xc12.qb)=0 v(xrow13.xc13.qb)={vdd} v(xrow13.xc14.qb)=0 v(xrow13.xc15.qb)={vdd}
-.nodeset v(xrow14.xc0.q)=0 v(xrow14.xc1.q)={vdd} v(xrow14.xc2.q)=0 v(xrow14.xc3.q)={vdd} v(xrow14.xc4.q)=0 v(xrow14.xc5.q)={vdd} v(xrow14.xc6.q)=0 v(xrow14.xc7.q)={vdd}
-+ v(xrow14.xc8.q)=0 v(xrow14.xc9.q)={vdd} v(xrow14.xc10.q)=0 v(xrow14.xc11.q)={vdd} v(xrow14.xc12.q)=0 v(xrow14.xc13.q)={vdd} v(xrow14.xc14.q)=0 v(xrow14.xc15.q)={vdd}
-.nodeset v(xrow14.xc0.qb)={vdd} v(xrow14.xc1.qb)=0 v(xrow14.xc2.qb)={vdd} v(xrow14.xc3.qb)=0 v(xrow14.xc4.qb)={vdd} v(xrow14.xc5.qb)=0 v(xrow14.xc6.qb)={vdd} v(xrow14.xc7.qb)=0
-+ v(xrow14.xc8.qb)={vdd} v(xrow14.xc9.qb)=0 v(xrow14.xc10.qb)={vdd} v(xrow14.xc11.qb)=0 v(xrow14.xc12.qb)={vdd} v(xrow14.xc13.qb)=0 v(xrow14.xc14.qb)={vdd} v(xrow14.xc15.qb)=0
 .nodeset v(xrow15.xc0.q)={vdd} v(xrow15.xc1.q)=0 v(xrow15.xc2.q)={vdd} v(xrow15.xc3.q)=0 v(xrow15.xc4.q)={vdd} v(xrow15.xc5.q)=0 v(xrow15.xc6.q)={vdd} v(xrow15.xc7.q)=0
 + v(xrow15.xc8.q)={vdd} v(xrow15.xc9.q)=0 v(xrow15.xc10.q)={vdd} v(xrow15.xc11.q)=0 v(xrow15.xc12.q)={vdd} v(xrow15.xc13.q)=0 v(xrow15.xc14.q)={vdd} v(xrow15.xc15.q)=0
 .nodeset v(xrow15.xc0.qb)=0 v(xrow15.xc1.qb)={vdd} v(xrow15.xc2.qb)=0 v(xrow15.xc3.qb)={vdd} v(xrow15.xc4.qb)=0 v(xrow15.xc5.qb)={vdd} v(xrow15.xc6.qb)=0 v(xrow15.xc7.qb)={vdd}
