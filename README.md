@@ -54,11 +54,11 @@ Four rows and two goals of the project's own sit beside them in signoff/sram_abb
 
 The sequencer runs in d_cosim in the whole macro and draws no supply current there, so i_ret_ua and i_cal_ua cover the transistor-level cells only (every analog block, the array with its periphery and the kit buffers around the sequencer), and only the goals' sums include the logic. seq_power leaves out the clock tree and the port buffers that the flow adds (three clkbuf_16 in the routed block).
 
-The body-bias driver's OTA is biased through the monitor's x20 mirror from the 100 nA reference, at 2.01 to 2.33 uA over the 20 points, and its tap error is at most 2.7 mV. bbd_ac steps the code both ways. From FBB to RBB the p-well settles within 5 mV in 0.56 to 0.98 us, inside the 1.1 us of the apply step. From RBB to FBB, where the OTA's class-A source charges the well, it takes 0.73 to 1.40 us and ends the apply step up to 22.4 mV short at fs, 85 C, 1.62 V, which is listed in signoff/pending. In the whole-macro runs the second die moves the p-well by 0.5 V with data held wherever the first bin is FBB or RBB.
+The body-bias driver's OTA is biased through the monitor's x20 mirror from the 100 nA reference, at 2.01 to 2.33 uA over the 20 points, and its tap error is at most 2.7 mV. Its second stage sources only 3 uA of class-A current, so a slew booster beside it carries the large steps. The booster is a second, small input pair whose two sides each sink 0.5 uA before their diodes see current, so at balance it carries nothing and the follower's phase margin is the Miller OTA's. Beyond about 30 mV of error one side pulls the first stage's output down and pushes up to about 30 uA into the p-well, or pushes that output up for the sinking step, in about the ratio of the Miller capacitor to the well, so that the Miller loop stays in control and nothing winds up. It adds about 0.8 uA of quiescent current (iq_ua 5.66 uA at fs, 85 C, 1.62 V against 4.88 before). bbd_ac runs a calibration before each step as cal_seq does, with the whole monitor in the deck, so that the code changes when APPLY resets the integrators, as in the macro. On the extracted driver at fs, 85 C, 1.62 V both steps settle within 5 mV in 0.58 (RBB to FBB) and 0.88 us (FBB to RBB), inside the 1.1 us of the apply step, and end it within 1.45 mV of their final level (3.10 mV at ss, 85 C, 1.62 V and 0.32 mV at ff, -40 C, 1.98 V). The well still passes its final level by 10.3 mV after the FBB-to-RBB step at fs, 85 C, 1.62 V (5.4 and 7.2 mV at the other two points), because the input pair's common source moves with the well and kicks the high-impedance ladder tap. That remaining overshoot is listed in signoff/pending. The whole macro at fs, 85 C, 1.62 V with the leaky die first (top, first_die = 1, extracted blocks) now steps the p-well from RBB to FBB with data held and is 1.08 mV from its level at ready, where the class-A driver overshot to +295 mV and was 43.3 mV off, and main_ok is 1. Under the checkerboard at 100 MHz the p-well still moves by -60.1 to +39.8 mV from its level in the same run, against a budget of 25 mV. Most of it is a dip of about 5 ns at each write, when the bitlines swing, which no loop at about 1 MHz can follow and only capacitance on the well can hold. Schematic trials with 4 to 7 pF from the well to vss cost too much phase margin, or, with a larger Miller capacitor, the RBB-to-FBB step's time, so the excursion is listed in signoff/pending.
 
 The real-number model (model/lmon_model.sv) is fitted at each corner to block simulations of the replica, the mirror and the extracted monitor, and its trip currents are compared with thr's on the extracted lmon_core in the same bench. Its sweep (`make sweep`, doc/sweep.md) binned 1 of 10,000 spread dies away from the bin of their true replica current, and places 4,000 more dies within 30 % of the thresholds to give the misbin share against the distance from each.
 
-Six budgets of the architecture and of CI are missed, although every row that they serve holds. Each is printed from signoff/pending with its figure, and doc/failures.md records the attempts: the replica mirror's settling (5.7 % against 2 %), the comparator's kickback, the wordline 2.87 ns after clk at ss, -40 C, 1.62 V against 1.5 ns (every word still reads back at 100 MHz there), the sourcing step of the driver, the whole-macro run's CPU time, and the sign-off's total time. The model's trips lie within 2 % of the transistors' at four of the sweep's five conditions and 4.26 % at the fifth, which is listed too.
+Seven budgets of the architecture and of CI are missed, although every row that they serve holds. Each is printed from signoff/pending with its figure, and doc/failures.md records the attempts: the replica mirror's settling (5.7 % against 2 %), the comparator's kickback, the wordline 2.87 ns after clk at ss, -40 C, 1.62 V against 1.5 ns (every word still reads back at 100 MHz there), the overshoot of the driver's steps, the p-well's excursion under accesses, the whole-macro run's CPU time, and the sign-off's total time. The model's trips lie within 2 % of the transistors' at four of the sweep's five conditions and 4.26 % at the fifth, which is listed too.
 
 ## Layout
 
@@ -108,7 +108,7 @@ The array joins them with the address and wlen lines to the decoder, and vdd and
 
 | piece | what is drawn |
 |---|---|
-| bb_ota | the g5v0d10v5 input pair in ABBA order with a dummy at each end in its own well on the common source, the bias mirror with its output unit in the middle, the load mirror between dummies, the second stage, the PMOS row mirrored about its centre; the 1.2 pF Miller capacitor as MIM and the zero resistor as four res_high_po segments; every NMOS in a vneg p-well inside a deep n-well on vdd, a substrate ring round the block |
+| bb_ota | the g5v0d10v5 input pair in ABBA order with a dummy at each end in its own well on the common source, the bias mirror with its output unit in the middle, the load mirror between dummies, the second stage, the PMOS row mirrored about its centre; the 1.2 pF Miller capacitor as MIM and the zero resistor as four res_high_po segments; right of the capacitor the slew booster, its NMOS row, then its PMOS row and its pair in a well of their own, on the same channel tracks; every NMOS in a vneg p-well inside a deep n-well on vdd, a substrate ring round the block |
 | bb_ladder | the 16 res_high_po units of 214 um, each as 8 straight segments, interleaved so that the four sections share one centroid, with two dummy segments at each end; the thick-oxide switches in a vneg p-well inside a deep n-well; the kit nor3_1 with its tap; guard rings |
 
 The follower's feedback is taken at the p-well rather than inside the driver: bbdrv has the OTA output (out) and its inverting input (sense) as separate ports, which the macro joins at vpw. The driver's layout fault (tests/faults/ladder_fallback_on_rbb.patch) straps the fallback switch to the RBB tap in the layout alone and is caught by lvs. The second circuit fault of the macro, the Miller capacitor at a tenth of its area (tests/faults/ota_miller_tenth.patch), is made in cells/bb_ota.spice and layout/bb_ota.tcl together, with a build step that redraws the driver, and fails bias_driver_phase_margin_typical.

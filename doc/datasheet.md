@@ -98,7 +98,11 @@ Every figure below comes from the sign-off run of 2026-12-23 (`.ci/run` on a cle
 | I_LO trip error, monitor alone | at most 30 % | 4.60 % at tt, 2.46 % at ss, 7.19 % at ff | extracted | signoff/lmon_core.toml, thr |
 | follower phase margin into the p-well | at least 60 deg | 71.7 deg worst (fs, 85 C, 1.62 V), 77.9 deg at tt | extracted driver | bbd_ac, 20 points and tt |
 | follower phase margin, driver alone | at least 60 deg | 77.9 deg at tt, 92.1 deg at ss, 73.5 deg at ff | extracted driver | signoff/bbdrv.toml, bbd_ac |
-| p-well step, FBB to RBB and RBB to FBB, within 5 mV | within the 1.1 us apply step (budget) | 0.56 to 0.98 us down; 0.73 to 1.40 us up, beyond 1.1 us at 9 points, up to 22.4 mV short at its end | extracted driver | bbd_ac, 20 points |
+| p-well step, FBB to RBB and RBB to FBB, within 5 mV | within the 1.1 us apply step (budget) | 0.88 us down and 0.58 us up at fs, 85 C, 1.62 V; 0.92 and 0.92 us at ss, 85 C, 1.62 V; 0.52 and 0.69 us at ff, -40 C, 1.98 V | extracted driver | bbd_ac with the booster, three points |
+| p-well error at the end of the apply step | at most 5 mV (budget) | 1.45 mV (fs, 85 C, 1.62 V), 3.10 mV (ss, 85 C, 1.62 V), 0.32 mV (ff, -40 C, 1.98 V) | extracted driver | bbd_ac, three points |
+| p-well overshoot beyond its final level | at most 5 mV (budget) | 10.3 mV (fs, 85 C, 1.62 V, FBB to RBB), 5.4 mV (ss, 85 C, 1.62 V), 7.2 mV (ff, -40 C, 1.98 V) | extracted driver | bbd_ac, three points |
+| p-well at ready, whole macro, RBB to FBB | within 5 mV | 1.08 mV (1.71 mV at the first wake) | extracted | top at fs, 85 C, 1.62 V with the leaky die first |
+| p-well excursion under the checkerboard at 100 MHz | within 25 mV (budget) | -60.1 to +39.8 mV at RBB, -50.5 to +25.7 mV at FBB | extracted | top at fs, 85 C, 1.62 V with the leaky die first |
 | data held across both steps | held | held at all 20 points | extracted driver, schematic load | bbd_ac |
 | read SNM, mean less 3 sigma, under the corner's bias | at least 120 mV | 316.6 mV worst (tt, 85 C, 1.62 V) | schematic bitcell | snm, 30 samples at each end of tt |
 | retention current, bias held, array supply excluded | at most 20 uA | 7.84 uA for the transistor-level cells, 7.91 uA with the sequencer | extracted, and synthesised kit cells | top at tt, seq_power |
@@ -115,7 +119,7 @@ The model and transistor trip currents of the model bench are 32.56 and 32.01 nA
 
 The sequencer runs in ngspice's d_cosim in the whole-macro run and draws no supply current there, so top's two current figures cover the transistor-level cells only (every analog block, the array with its periphery and the kit buffers around the sequencer). seq_power synthesises the sequencer onto sky130_fd_sc_hd and simulates that netlist at transistor level through one calibration and 0.5 us of retention, and the sums above add its figures to top's. It leaves out the clock tree and port buffers that the flow adds (three clkbuf_16 in the routed block).
 
-Some budgets of the design are missed, although every row that they serve holds: the comparator's kickback, the replica mirror's settling (5.7 % at tt against 2 %), the wordline's delay on the extracted array (2.87 ns after clk at ss, -40 C, 1.62 V against 1.5 ns) and the driver's sourcing step. signoff/pending lists each with its figure, and doc/failures.md gives the attempts made.
+Some budgets of the design are missed, although every row that they serve holds: the comparator's kickback, the replica mirror's settling (5.7 % at tt against 2 %), the wordline's delay on the extracted array (2.87 ns after clk at ss, -40 C, 1.62 V against 1.5 ns), the overshoot of the driver's steps and the p-well's excursion under accesses. signoff/pending lists each with its figure, and doc/failures.md gives the attempts made.
 
 ## Plots
 
