@@ -176,6 +176,17 @@ XPG_high vdd vss vdd well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 .nodeset v(xrow15.xc0.qb)=0 v(xrow15.xc1.qb)={vdd} v(xrow15.xc2.qb)=0 v(xrow15.xc3.qb)={vdd} v(xrow15.xc4.qb)=0 v(xrow15.xc5.qb)={vdd} v(xrow15.xc6.qb)=0 v(xrow15.xc7.qb)={vdd}
 + v(xrow15.xc8.qb)=0 v(xrow15.xc9.qb)={vdd} v(xrow15.xc10.qb)=0 v(xrow15.xc11.qb)={vdd} v(xrow15.xc12.qb)=0 v(xrow15.xc13.qb)={vdd} v(xrow15.xc14.qb)=0 v(xrow15.xc15.qb)={vdd}
 
+* The transients start from the checkerboard too: at tt the operating point of the first step
+* came out with every checked cell inverted once the monitor was in the deck.
+.ic v(xrow0.xc0.q)=0 v(xrow0.xc1.q)={vdd} v(xrow0.xc2.q)=0 v(xrow0.xc3.q)={vdd} v(xrow0.xc4.q)=0 v(xrow0.xc5.q)={vdd} v(xrow0.xc6.q)=0 v(xrow0.xc7.q)={vdd}
++ v(xrow0.xc8.q)=0 v(xrow0.xc9.q)={vdd} v(xrow0.xc10.q)=0 v(xrow0.xc11.q)={vdd} v(xrow0.xc12.q)=0 v(xrow0.xc13.q)={vdd} v(xrow0.xc14.q)=0 v(xrow0.xc15.q)={vdd}
+.ic v(xrow0.xc0.qb)={vdd} v(xrow0.xc1.qb)=0 v(xrow0.xc2.qb)={vdd} v(xrow0.xc3.qb)=0 v(xrow0.xc4.qb)={vdd} v(xrow0.xc5.qb)=0 v(xrow0.xc6.qb)={vdd} v(xrow0.xc7.qb)=0
++ v(xrow0.xc8.qb)={vdd} v(xrow0.xc9.qb)=0 v(xrow0.xc10.qb)={vdd} v(xrow0.xc11.qb)=0 v(xrow0.xc12.qb)={vdd} v(xrow0.xc13.qb)=0 v(xrow0.xc14.qb)={vdd} v(xrow0.xc15.qb)=0
+.ic v(xrow15.xc0.q)={vdd} v(xrow15.xc1.q)=0 v(xrow15.xc2.q)={vdd} v(xrow15.xc3.q)=0 v(xrow15.xc4.q)={vdd} v(xrow15.xc5.q)=0 v(xrow15.xc6.q)={vdd} v(xrow15.xc7.q)=0
++ v(xrow15.xc8.q)={vdd} v(xrow15.xc9.q)=0 v(xrow15.xc10.q)={vdd} v(xrow15.xc11.q)=0 v(xrow15.xc12.q)={vdd} v(xrow15.xc13.q)=0 v(xrow15.xc14.q)={vdd} v(xrow15.xc15.q)=0
+.ic v(xrow15.xc0.qb)=0 v(xrow15.xc1.qb)={vdd} v(xrow15.xc2.qb)=0 v(xrow15.xc3.qb)={vdd} v(xrow15.xc4.qb)=0 v(xrow15.xc5.qb)={vdd} v(xrow15.xc6.qb)=0 v(xrow15.xc7.qb)={vdd}
++ v(xrow15.xc8.qb)=0 v(xrow15.xc9.qb)={vdd} v(xrow15.xc10.qb)=0 v(xrow15.xc11.qb)={vdd} v(xrow15.xc12.qb)=0 v(xrow15.xc13.qb)={vdd} v(xrow15.xc14.qb)=0 v(xrow15.xc15.qb)={vdd}
+
 .control
 set num_threads=1
 optran 1 0 0 100n 20u 0
