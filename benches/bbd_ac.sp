@@ -5,13 +5,26 @@
 .include ../cells/bbdrv.spice
 .include ../cells/pwell.spice
 .include ../cells/bitcell.spice
+.include ../cells/replica.spice
 .include ../cells/mirror.spice
+.include ../cells/intcap.spice
+.include ../cells/cmp.spice
+.include ../cells/lmon_core.spice
+.include vgrep.inc
 
-.param vbbref=0.5 tedge=0.2u trf=100p
-
-* cycles of clk_cal in the apply step, as cal_seq's N_BIAS
+* Each step runs a calibration as cal_seq does (N_SETTLE = 10, N_WIN = 40, clear and evaluate,
+* N_BIAS = 11 cycles of clk_cal at 10 MHz), so that the code changes at tedge, when APPLY
+* resets the integrators, as in the macro.
+.param vbbref=0.5 trf=100p
+.param t_settle=0.2u
+.param t_window={t_settle + 10*100n}
+.param t_clear={t_window + 40*100n}
+.param t_eval={t_clear + 100n}
+.param tedge={t_eval + 100n}
 .param n_bias=11
 .csparam t_apply_end={tedge + n_bias*100n}
+.csparam t_edge={tedge}
+.csparam t_stop={tedge + 3u}
 
 * The trapezoidal rule rang on the RC sections of an earlier well model once the step grew to
 * 10 ns, which showed up as a false 5 mV excursion 2.5 us after the edge, so the step runs with
@@ -35,12 +48,37 @@ Vsense vdd vdd_ota 0
 Vref vref 0 {vbbref}
 Rref vref vbbref 10k
 
-* OTA bias from the 100 nA reference through the monitor's x20 mirror, replica off and
-* integrating nodes held at ground as in retention
+* OTA bias from the 100 nA reference through the monitor's x20 mirror. The whole monitor is
+* here, because APPLY resets integrators charged in the window, and that reset kicks the mirror
+* gates and so the OTA bias during the step (design review, finding 28).
 Iiref iref 0 100n
 Riref iref 0 1G
-Xmirror rep iref iota vss vss vss vss vss vdd vss mirror
+Xmon vgrep vssrep iref en_rep int_rst cmp_clr cmp_en lo hi iota vdd vss lmon_core
 Viota iota ib 0
+
+* The die of the calibration as in top: a slow die (1 nA at tt) for the step from RBB to FBB, a
+* leaky one (10 uA at tt) for the step from FBB to RBB. die selects it, 0 slow and 1 leaky.
+Vdie die 0 DC 0
+Bvgrep vgrep_src 0 V = (1 - v(die)) * (vg_slow_a0 + vg_slow_a1 * temper + vg_slow_a2 * temper * temper)
++ + v(die) * (vg_leaky_a0 + vg_leaky_a1 * temper + vg_leaky_a2 * temper * temper)
+Rvgrep vgrep_src vgrep 10k
+Vssrep vssrep_src 0 0
+Rssrep vssrep vssrep_src 10k
+
+* Monitor controls through kit buffers, retention levels at time zero: replica off,
+* integrators held in reset
+Ven_rep en_rep_drive 0 PWL(0 0 {t_settle} 0 {t_settle+trf} {vdd} {tedge} {vdd} {tedge+trf} 0)
+Vint_rst int_rst_drive 0 PWL(0 {vdd} {t_window} {vdd} {t_window+trf} 0 {tedge} 0 {tedge+trf} {vdd})
+Vcmp_clr cmp_clr_drive 0 PWL(0 0 {t_clear} 0 {t_clear+trf} {vdd} {t_eval} {vdd} {t_eval+trf} 0)
+Vcmp_en cmp_en_drive 0 PWL(0 0 {t_eval} 0 {t_eval+trf} {vdd} {tedge} {vdd} {tedge+trf} 0)
+Xbuf_en_rep en_rep_drive vss vss vdd vdd en_rep sky130_fd_sc_hd__buf_2
+Xbuf_int_rst int_rst_drive vss vss vdd vdd int_rst sky130_fd_sc_hd__buf_2
+Xbuf_cmp_clr cmp_clr_drive vss vss vdd vdd cmp_clr sky130_fd_sc_hd__buf_2
+Xbuf_cmp_en cmp_en_drive vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2
+
+* wire estimates of the macro (cells/sram_abb.spice)
+Cw_iota iota vss 15f
+Cw_vpw vpw vss 20f
 
 * Code through kit buffers. The DC sources select the code of each operating point; the step
 * sources are zero at time zero, so that the operating points never see them, and turn one
@@ -111,22 +149,21 @@ Xc14 bit bit wl vdda vss vpw bitcell
 Xc15 bit bit wl vdda vss vpw bitcell
 .ends
 Xwell vpw well vdd pwell
+
+* The extracted array carries 0.70 pF of wiring on its p-well, to vdda (0.30 pF), the wordlines
+* (0.13 pF), the bitlines (0.12 pF) and the cell nodes (0.13 pF), all still during a step.
+Cw_array well vss 0.7p
 Xrow0 vdd vss vdd vss well row_even
-Xrow1 vdd vss vdd vss well row_odd
-Xrow2 vdd vss vdd vss well row_even
-Xrow3 vdd vss vdd vss well row_odd
-Xrow4 vdd vss vdd vss well row_even
-Xrow5 vdd vss vdd vss well row_odd
-Xrow6 vdd vss vdd vss well row_even
-Xrow7 vdd vss vdd vss well row_odd
-Xrow8 vdd vss vdd vss well row_even
-Xrow9 vdd vss vdd vss well row_odd
-Xrow10 vdd vss vdd vss well row_even
-Xrow11 vdd vss vdd vss well row_odd
-Xrow12 vdd vss vdd vss well row_even
-Xrow13 vdd vss vdd vss well row_odd
-Xrow14 vdd vss vdd vss well row_even
 Xrow15 vdd vss vdd vss well row_odd
+
+* Rows 1 to 14 are their 224 cells' NMOS as the well sees them, each node at its held level,
+* because 224 latches more cost most of the bench's time and none of them is checked. In a
+* cell with q low the pull-down on q is on and the other off, both access devices off; a cell
+* with q high has the same four devices mirrored.
+XPD_on vss vdd vss well sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 m=224
+XPD_off vdd vss vss well sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 m=224
+XPG_low vdd vss vss well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=224
+XPG_high vdd vss vdd well sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=224
 
 * The checkerboard is set at top level, because a .nodeset inside a subcircuit is ignored and
 * left every cell balanced at q = qb in the first cut of this bench.
@@ -134,65 +171,20 @@ Xrow15 vdd vss vdd vss well row_odd
 + v(xrow0.xc8.q)=0 v(xrow0.xc9.q)={vdd} v(xrow0.xc10.q)=0 v(xrow0.xc11.q)={vdd} v(xrow0.xc12.q)=0 v(xrow0.xc13.q)={vdd} v(xrow0.xc14.q)=0 v(xrow0.xc15.q)={vdd}
 .nodeset v(xrow0.xc0.qb)={vdd} v(xrow0.xc1.qb)=0 v(xrow0.xc2.qb)={vdd} v(xrow0.xc3.qb)=0 v(xrow0.xc4.qb)={vdd} v(xrow0.xc5.qb)=0 v(xrow0.xc6.qb)={vdd} v(xrow0.xc7.qb)=0
 + v(xrow0.xc8.qb)={vdd} v(xrow0.xc9.qb)=0 v(xrow0.xc10.qb)={vdd} v(xrow0.xc11.qb)=0 v(xrow0.xc12.qb)={vdd} v(xrow0.xc13.qb)=0 v(xrow0.xc14.qb)={vdd} v(xrow0.xc15.qb)=0
-.nodeset v(xrow1.xc0.q)={vdd} v(xrow1.xc1.q)=0 v(xrow1.xc2.q)={vdd} v(xrow1.xc3.q)=0 v(xrow1.xc4.q)={vdd} v(xrow1.xc5.q)=0 v(xrow1.xc6.q)={vdd} v(xrow1.xc7.q)=0
-+ v(xrow1.xc8.q)={vdd} v(xrow1.xc9.q)=0 v(xrow1.xc10.q)={vdd} v(xrow1.xc11.q)=0 v(xrow1.xc12.q)={vdd} v(xrow1.xc13.q)=0 v(xrow1.xc14.q)={vdd} v(xrow1.xc15.q)=0
-.nodeset v(xrow1.xc0.qb)=0 v(xrow1.xc1.qb)={vdd} v(xrow1.xc2.qb)=0 v(xrow1.xc3.qb)={vdd} v(xrow1.xc4.qb)=0 v(xrow1.xc5.qb)={vdd} v(xrow1.xc6.qb)=0 v(xrow1.xc7.qb)={vdd}
-+ v(xrow1.xc8.qb)=0 v(xrow1.xc9.qb)={vdd} v(xrow1.xc10.qb)=0 v(xrow1.xc11.qb)={vdd} v(xrow1.xc12.qb)=0 v(xrow1.xc13.qb)={vdd} v(xrow1.xc14.qb)=0 v(xrow1.xc15.qb)={vdd}
-.nodeset v(xrow2.xc0.q)=0 v(xrow2.xc1.q)={vdd} v(xrow2.xc2.q)=0 v(xrow2.xc3.q)={vdd} v(xrow2.xc4.q)=0 v(xrow2.xc5.q)={vdd} v(xrow2.xc6.q)=0 v(xrow2.xc7.q)={vdd}
-+ v(xrow2.xc8.q)=0 v(xrow2.xc9.q)={vdd} v(xrow2.xc10.q)=0 v(xrow2.xc11.q)={vdd} v(xrow2.xc12.q)=0 v(xrow2.xc13.q)={vdd} v(xrow2.xc14.q)=0 v(xrow2.xc15.q)={vdd}
-.nodeset v(xrow2.xc0.qb)={vdd} v(xrow2.xc1.qb)=0 v(xrow2.xc2.qb)={vdd} v(xrow2.xc3.qb)=0 v(xrow2.xc4.qb)={vdd} v(xrow2.xc5.qb)=0 v(xrow2.xc6.qb)={vdd} v(xrow2.xc7.qb)=0
-+ v(xrow2.xc8.qb)={vdd} v(xrow2.xc9.qb)=0 v(xrow2.xc10.qb)={vdd} v(xrow2.xc11.qb)=0 v(xrow2.xc12.qb)={vdd} v(xrow2.xc13.qb)=0 v(xrow2.xc14.qb)={vdd} v(xrow2.xc15.qb)=0
-.nodeset v(xrow3.xc0.q)={vdd} v(xrow3.xc1.q)=0 v(xrow3.xc2.q)={vdd} v(xrow3.xc3.q)=0 v(xrow3.xc4.q)={vdd} v(xrow3.xc5.q)=0 v(xrow3.xc6.q)={vdd} v(xrow3.xc7.q)=0
-+ v(xrow3.xc8.q)={vdd} v(xrow3.xc9.q)=0 v(xrow3.xc10.q)={vdd} v(xrow3.xc11.q)=0 v(xrow3.xc12.q)={vdd} v(xrow3.xc13.q)=0 v(xrow3.xc14.q)={vdd} v(xrow3.xc15.q)=0
-.nodeset v(xrow3.xc0.qb)=0 v(xrow3.xc1.qb)={vdd} v(xrow3.xc2.qb)=0 v(xrow3.xc3.qb)={vdd} v(xrow3.xc4.qb)=0 v(xrow3.xc5.qb)={vdd} v(xrow3.xc6.qb)=0 v(xrow3.xc7.qb)={vdd}
-+ v(xrow3.xc8.qb)=0 v(xrow3.xc9.qb)={vdd} v(xrow3.xc10.qb)=0 v(xrow3.xc11.qb)={vdd} v(xrow3.xc12.qb)=0 v(xrow3.xc13.qb)={vdd} v(xrow3.xc14.qb)=0 v(xrow3.xc15.qb)={vdd}
-.nodeset v(xrow4.xc0.q)=0 v(xrow4.xc1.q)={vdd} v(xrow4.xc2.q)=0 v(xrow4.xc3.q)={vdd} v(xrow4.xc4.q)=0 v(xrow4.xc5.q)={vdd} v(xrow4.xc6.q)=0 v(xrow4.xc7.q)={vdd}
-+ v(xrow4.xc8.q)=0 v(xrow4.xc9.q)={vdd} v(xrow4.xc10.q)=0 v(xrow4.xc11.q)={vdd} v(xrow4.xc12.q)=0 v(xrow4.xc13.q)={vdd} v(xrow4.xc14.q)=0 v(xrow4.xc15.q)={vdd}
-.nodeset v(xrow4.xc0.qb)={vdd} v(xrow4.xc1.qb)=0 v(xrow4.xc2.qb)={vdd} v(xrow4.xc3.qb)=0 v(xrow4.xc4.qb)={vdd} v(xrow4.xc5.qb)=0 v(xrow4.xc6.qb)={vdd} v(xrow4.xc7.qb)=0
-+ v(xrow4.xc8.qb)={vdd} v(xrow4.xc9.qb)=0 v(xrow4.xc10.qb)={vdd} v(xrow4.xc11.qb)=0 v(xrow4.xc12.qb)={vdd} v(xrow4.xc13.qb)=0 v(xrow4.xc14.qb)={vdd} v(xrow4.xc15.qb)=0
-.nodeset v(xrow5.xc0.q)={vdd} v(xrow5.xc1.q)=0 v(xrow5.xc2.q)={vdd} v(xrow5.xc3.q)=0 v(xrow5.xc4.q)={vdd} v(xrow5.xc5.q)=0 v(xrow5.xc6.q)={vdd} v(xrow5.xc7.q)=0
-+ v(xrow5.xc8.q)={vdd} v(xrow5.xc9.q)=0 v(xrow5.xc10.q)={vdd} v(xrow5.xc11.q)=0 v(xrow5.xc12.q)={vdd} v(xrow5.xc13.q)=0 v(xrow5.xc14.q)={vdd} v(xrow5.xc15.q)=0
-.nodeset v(xrow5.xc0.qb)=0 v(xrow5.xc1.qb)={vdd} v(xrow5.xc2.qb)=0 v(xrow5.xc3.qb)={vdd} v(xrow5.xc4.qb)=0 v(xrow5.xc5.qb)={vdd} v(xrow5.xc6.qb)=0 v(xrow5.xc7.qb)={vdd}
-+ v(xrow5.xc8.qb)=0 v(xrow5.xc9.qb)={vdd} v(xrow5.xc10.qb)=0 v(xrow5.xc11.qb)={vdd} v(xrow5.xc12.qb)=0 v(xrow5.xc13.qb)={vdd} v(xrow5.xc14.qb)=0 v(xrow5.xc15.qb)={vdd}
-.nodeset v(xrow6.xc0.q)=0 v(xrow6.xc1.q)={vdd} v(xrow6.xc2.q)=0 v(xrow6.xc3.q)={vdd} v(xrow6.xc4.q)=0 v(xrow6.xc5.q)={vdd} v(xrow6.xc6.q)=0 v(xrow6.xc7.q)={vdd}
-+ v(xrow6.xc8.q)=0 v(xrow6.xc9.q)={vdd} v(xrow6.xc10.q)=0 v(xrow6.xc11.q)={vdd} v(xrow6.xc12.q)=0 v(xrow6.xc13.q)={vdd} v(xrow6.xc14.q)=0 v(xrow6.xc15.q)={vdd}
-.nodeset v(xrow6.xc0.qb)={vdd} v(xrow6.xc1.qb)=0 v(xrow6.xc2.qb)={vdd} v(xrow6.xc3.qb)=0 v(xrow6.xc4.qb)={vdd} v(xrow6.xc5.qb)=0 v(xrow6.xc6.qb)={vdd} v(xrow6.xc7.qb)=0
-+ v(xrow6.xc8.qb)={vdd} v(xrow6.xc9.qb)=0 v(xrow6.xc10.qb)={vdd} v(xrow6.xc11.qb)=0 v(xrow6.xc12.qb)={vdd} v(xrow6.xc13.qb)=0 v(xrow6.xc14.qb)={vdd} v(xrow6.xc15.qb)=0
-.nodeset v(xrow7.xc0.q)={vdd} v(xrow7.xc1.q)=0 v(xrow7.xc2.q)={vdd} v(xrow7.xc3.q)=0 v(xrow7.xc4.q)={vdd} v(xrow7.xc5.q)=0 v(xrow7.xc6.q)={vdd} v(xrow7.xc7.q)=0
-+ v(xrow7.xc8.q)={vdd} v(xrow7.xc9.q)=0 v(xrow7.xc10.q)={vdd} v(xrow7.xc11.q)=0 v(xrow7.xc12.q)={vdd} v(xrow7.xc13.q)=0 v(xrow7.xc14.q)={vdd} v(xrow7.xc15.q)=0
-.nodeset v(xrow7.xc0.qb)=0 v(xrow7.xc1.qb)={vdd} v(xrow7.xc2.qb)=0 v(xrow7.xc3.qb)={vdd} v(xrow7.xc4.qb)=0 v(xrow7.xc5.qb)={vdd} v(xrow7.xc6.qb)=0 v(xrow7.xc7.qb)={vdd}
-+ v(xrow7.xc8.qb)=0 v(xrow7.xc9.qb)={vdd} v(xrow7.xc10.qb)=0 v(xrow7.xc11.qb)={vdd} v(xrow7.xc12.qb)=0 v(xrow7.xc13.qb)={vdd} v(xrow7.xc14.qb)=0 v(xrow7.xc15.qb)={vdd}
-.nodeset v(xrow8.xc0.q)=0 v(xrow8.xc1.q)={vdd} v(xrow8.xc2.q)=0 v(xrow8.xc3.q)={vdd} v(xrow8.xc4.q)=0 v(xrow8.xc5.q)={vdd} v(xrow8.xc6.q)=0 v(xrow8.xc7.q)={vdd}
-+ v(xrow8.xc8.q)=0 v(xrow8.xc9.q)={vdd} v(xrow8.xc10.q)=0 v(xrow8.xc11.q)={vdd} v(xrow8.xc12.q)=0 v(xrow8.xc13.q)={vdd} v(xrow8.xc14.q)=0 v(xrow8.xc15.q)={vdd}
-.nodeset v(xrow8.xc0.qb)={vdd} v(xrow8.xc1.qb)=0 v(xrow8.xc2.qb)={vdd} v(xrow8.xc3.qb)=0 v(xrow8.xc4.qb)={vdd} v(xrow8.xc5.qb)=0 v(xrow8.xc6.qb)={vdd} v(xrow8.xc7.qb)=0
-+ v(xrow8.xc8.qb)={vdd} v(xrow8.xc9.qb)=0 v(xrow8.xc10.qb)={vdd} v(xrow8.xc11.qb)=0 v(xrow8.xc12.qb)={vdd} v(xrow8.xc13.qb)=0 v(xrow8.xc14.qb)={vdd} v(xrow8.xc15.qb)=0
-.nodeset v(xrow9.xc0.q)={vdd} v(xrow9.xc1.q)=0 v(xrow9.xc2.q)={vdd} v(xrow9.xc3.q)=0 v(xrow9.xc4.q)={vdd} v(xrow9.xc5.q)=0 v(xrow9.xc6.q)={vdd} v(xrow9.xc7.q)=0
-+ v(xrow9.xc8.q)={vdd} v(xrow9.xc9.q)=0 v(xrow9.xc10.q)={vdd} v(xrow9.xc11.q)=0 v(xrow9.xc12.q)={vdd} v(xrow9.xc13.q)=0 v(xrow9.xc14.q)={vdd} v(xrow9.xc15.q)=0
-.nodeset v(xrow9.xc0.qb)=0 v(xrow9.xc1.qb)={vdd} v(xrow9.xc2.qb)=0 v(xrow9.xc3.qb)={vdd} v(xrow9.xc4.qb)=0 v(xrow9.xc5.qb)={vdd} v(xrow9.xc6.qb)=0 v(xrow9.xc7.qb)={vdd}
-+ v(xrow9.xc8.qb)=0 v(xrow9.xc9.qb)={vdd} v(xrow9.xc10.qb)=0 v(xrow9.xc11.qb)={vdd} v(xrow9.xc12.qb)=0 v(xrow9.xc13.qb)={vdd} v(xrow9.xc14.qb)=0 v(xrow9.xc15.qb)={vdd}
-.nodeset v(xrow10.xc0.q)=0 v(xrow10.xc1.q)={vdd} v(xrow10.xc2.q)=0 v(xrow10.xc3.q)={vdd} v(xrow10.xc4.q)=0 v(xrow10.xc5.q)={vdd} v(xrow10.xc6.q)=0 v(xrow10.xc7.q)={vdd}
-+ v(xrow10.xc8.q)=0 v(xrow10.xc9.q)={vdd} v(xrow10.xc10.q)=0 v(xrow10.xc11.q)={vdd} v(xrow10.xc12.q)=0 v(xrow10.xc13.q)={vdd} v(xrow10.xc14.q)=0 v(xrow10.xc15.q)={vdd}
-.nodeset v(xrow10.xc0.qb)={vdd} v(xrow10.xc1.qb)=0 v(xrow10.xc2.qb)={vdd} v(xrow10.xc3.qb)=0 v(xrow10.xc4.qb)={vdd} v(xrow10.xc5.qb)=0 v(xrow10.xc6.qb)={vdd} v(xrow10.xc7.qb)=0
-+ v(xrow10.xc8.qb)={vdd} v(xrow10.xc9.qb)=0 v(xrow10.xc10.qb)={vdd} v(xrow10.xc11.qb)=0 v(xrow10.xc12.qb)={vdd} v(xrow10.xc13.qb)=0 v(xrow10.xc14.qb)={vdd} v(xrow10.xc15.qb)=0
-.nodeset v(xrow11.xc0.q)={vdd} v(xrow11.xc1.q)=0 v(xrow11.xc2.q)={vdd} v(xrow11.xc3.q)=0 v(xrow11.xc4.q)={vdd} v(xrow11.xc5.q)=0 v(xrow11.xc6.q)={vdd} v(xrow11.xc7.q)=0
-+ v(xrow11.xc8.q)={vdd} v(xrow11.xc9.q)=0 v(xrow11.xc10.q)={vdd} v(xrow11.xc11.q)=0 v(xrow11.xc12.q)={vdd} v(xrow11.xc13.q)=0 v(xrow11.xc14.q)={vdd} v(xrow11.xc15.q)=0
-.nodeset v(xrow11.xc0.qb)=0 v(xrow11.xc1.qb)={vdd} v(xrow11.xc2.qb)=0 v(xrow11.xc3.qb)={vdd} v(xrow11.xc4.qb)=0 v(xrow11.xc5.qb)={vdd} v(xrow11.xc6.qb)=0 v(xrow11.xc7.qb)={vdd}
-+ v(xrow11.xc8.qb)=0 v(xrow11.xc9.qb)={vdd} v(xrow11.xc10.qb)=0 v(xrow11.xc11.qb)={vdd} v(xrow11.xc12.qb)=0 v(xrow11.xc13.qb)={vdd} v(xrow11.xc14.qb)=0 v(xrow11.xc15.qb)={vdd}
-.nodeset v(xrow12.xc0.q)=0 v(xrow12.xc1.q)={vdd} v(xrow12.xc2.q)=0 v(xrow12.xc3.q)={vdd} v(xrow12.xc4.q)=0 v(xrow12.xc5.q)={vdd} v(xrow12.xc6.q)=0 v(xrow12.xc7.q)={vdd}
-+ v(xrow12.xc8.q)=0 v(xrow12.xc9.q)={vdd} v(xrow12.xc10.q)=0 v(xrow12.xc11.q)={vdd} v(xrow12.xc12.q)=0 v(xrow12.xc13.q)={vdd} v(xrow12.xc14.q)=0 v(xrow12.xc15.q)={vdd}
-.nodeset v(xrow12.xc0.qb)={vdd} v(xrow12.xc1.qb)=0 v(xrow12.xc2.qb)={vdd} v(xrow12.xc3.qb)=0 v(xrow12.xc4.qb)={vdd} v(xrow12.xc5.qb)=0 v(xrow12.xc6.qb)={vdd} v(xrow12.xc7.qb)=0
-+ v(xrow12.xc8.qb)={vdd} v(xrow12.xc9.qb)=0 v(xrow12.xc10.qb)={vdd} v(xrow12.xc11.qb)=0 v(xrow12.xc12.qb)={vdd} v(xrow12.xc13.qb)=0 v(xrow12.xc14.qb)={vdd} v(xrow12.xc15.qb)=0
-.nodeset v(xrow13.xc0.q)={vdd} v(xrow13.xc1.q)=0 v(xrow13.xc2.q)={vdd} v(xrow13.xc3.q)=0 v(xrow13.xc4.q)={vdd} v(xrow13.xc5.q)=0 v(xrow13.xc6.q)={vdd} v(xrow13.xc7.q)=0
-+ v(xrow13.xc8.q)={vdd} v(xrow13.xc9.q)=0 v(xrow13.xc10.q)={vdd} v(xrow13.xc11.q)=0 v(xrow13.xc12.q)={vdd} v(xrow13.xc13.q)=0 v(xrow13.xc14.q)={vdd} v(xrow13.xc15.q)=0
-.nodeset v(xrow13.xc0.qb)=0 v(xrow13.xc1.qb)={vdd} v(xrow13.xc2.qb)=0 v(xrow13.xc3.qb)={vdd} v(xrow13.xc4.qb)=0 v(xrow13.xc5.qb)={vdd} v(xrow13.xc6.qb)=0 v(xrow13.xc7.qb)={vdd}
-+ v(xrow13.xc8.qb)=0 v(xrow13.xc9.qb)={vdd} v(xrow13.xc10.qb)=0 v(xrow13.xc11.qb)={vdd} v(xrow13.xc12.qb)=0 v(xrow13.xc13.qb)={vdd} v(xrow13.xc14.qb)=0 v(xrow13.xc15.qb)={vdd}
-.nodeset v(xrow14.xc0.q)=0 v(xrow14.xc1.q)={vdd} v(xrow14.xc2.q)=0 v(xrow14.xc3.q)={vdd} v(xrow14.xc4.q)=0 v(xrow14.xc5.q)={vdd} v(xrow14.xc6.q)=0 v(xrow14.xc7.q)={vdd}
-+ v(xrow14.xc8.q)=0 v(xrow14.xc9.q)={vdd} v(xrow14.xc10.q)=0 v(xrow14.xc11.q)={vdd} v(xrow14.xc12.q)=0 v(xrow14.xc13.q)={vdd} v(xrow14.xc14.q)=0 v(xrow14.xc15.q)={vdd}
-.nodeset v(xrow14.xc0.qb)={vdd} v(xrow14.xc1.qb)=0 v(xrow14.xc2.qb)={vdd} v(xrow14.xc3.qb)=0 v(xrow14.xc4.qb)={vdd} v(xrow14.xc5.qb)=0 v(xrow14.xc6.qb)={vdd} v(xrow14.xc7.qb)=0
-+ v(xrow14.xc8.qb)={vdd} v(xrow14.xc9.qb)=0 v(xrow14.xc10.qb)={vdd} v(xrow14.xc11.qb)=0 v(xrow14.xc12.qb)={vdd} v(xrow14.xc13.qb)=0 v(xrow14.xc14.qb)={vdd} v(xrow14.xc15.qb)=0
 .nodeset v(xrow15.xc0.q)={vdd} v(xrow15.xc1.q)=0 v(xrow15.xc2.q)={vdd} v(xrow15.xc3.q)=0 v(xrow15.xc4.q)={vdd} v(xrow15.xc5.q)=0 v(xrow15.xc6.q)={vdd} v(xrow15.xc7.q)=0
 + v(xrow15.xc8.q)={vdd} v(xrow15.xc9.q)=0 v(xrow15.xc10.q)={vdd} v(xrow15.xc11.q)=0 v(xrow15.xc12.q)={vdd} v(xrow15.xc13.q)=0 v(xrow15.xc14.q)={vdd} v(xrow15.xc15.q)=0
 .nodeset v(xrow15.xc0.qb)=0 v(xrow15.xc1.qb)={vdd} v(xrow15.xc2.qb)=0 v(xrow15.xc3.qb)={vdd} v(xrow15.xc4.qb)=0 v(xrow15.xc5.qb)={vdd} v(xrow15.xc6.qb)=0 v(xrow15.xc7.qb)={vdd}
++ v(xrow15.xc8.qb)=0 v(xrow15.xc9.qb)={vdd} v(xrow15.xc10.qb)=0 v(xrow15.xc11.qb)={vdd} v(xrow15.xc12.qb)=0 v(xrow15.xc13.qb)={vdd} v(xrow15.xc14.qb)=0 v(xrow15.xc15.qb)={vdd}
+
+* The transients start from the checkerboard too: at tt the operating point of the first step
+* came out with every checked cell inverted once the monitor was in the deck.
+.ic v(xrow0.xc0.q)=0 v(xrow0.xc1.q)={vdd} v(xrow0.xc2.q)=0 v(xrow0.xc3.q)={vdd} v(xrow0.xc4.q)=0 v(xrow0.xc5.q)={vdd} v(xrow0.xc6.q)=0 v(xrow0.xc7.q)={vdd}
++ v(xrow0.xc8.q)=0 v(xrow0.xc9.q)={vdd} v(xrow0.xc10.q)=0 v(xrow0.xc11.q)={vdd} v(xrow0.xc12.q)=0 v(xrow0.xc13.q)={vdd} v(xrow0.xc14.q)=0 v(xrow0.xc15.q)={vdd}
+.ic v(xrow0.xc0.qb)={vdd} v(xrow0.xc1.qb)=0 v(xrow0.xc2.qb)={vdd} v(xrow0.xc3.qb)=0 v(xrow0.xc4.qb)={vdd} v(xrow0.xc5.qb)=0 v(xrow0.xc6.qb)={vdd} v(xrow0.xc7.qb)=0
++ v(xrow0.xc8.qb)={vdd} v(xrow0.xc9.qb)=0 v(xrow0.xc10.qb)={vdd} v(xrow0.xc11.qb)=0 v(xrow0.xc12.qb)={vdd} v(xrow0.xc13.qb)=0 v(xrow0.xc14.qb)={vdd} v(xrow0.xc15.qb)=0
+.ic v(xrow15.xc0.q)={vdd} v(xrow15.xc1.q)=0 v(xrow15.xc2.q)={vdd} v(xrow15.xc3.q)=0 v(xrow15.xc4.q)={vdd} v(xrow15.xc5.q)=0 v(xrow15.xc6.q)={vdd} v(xrow15.xc7.q)=0
++ v(xrow15.xc8.q)={vdd} v(xrow15.xc9.q)=0 v(xrow15.xc10.q)={vdd} v(xrow15.xc11.q)=0 v(xrow15.xc12.q)={vdd} v(xrow15.xc13.q)=0 v(xrow15.xc14.q)={vdd} v(xrow15.xc15.q)=0
+.ic v(xrow15.xc0.qb)=0 v(xrow15.xc1.qb)={vdd} v(xrow15.xc2.qb)=0 v(xrow15.xc3.qb)={vdd} v(xrow15.xc4.qb)=0 v(xrow15.xc5.qb)={vdd} v(xrow15.xc6.qb)=0 v(xrow15.xc7.qb)={vdd}
 + v(xrow15.xc8.qb)=0 v(xrow15.xc9.qb)={vdd} v(xrow15.xc10.qb)=0 v(xrow15.xc11.qb)={vdd} v(xrow15.xc12.qb)=0 v(xrow15.xc13.qb)={vdd} v(xrow15.xc14.qb)=0 v(xrow15.xc15.qb)={vdd}
 
 .control
@@ -214,11 +206,14 @@ let vpw_none_mv = 0
 let t_settle_us = 0
 let t_settle_25mv_us = 0
 let vpw_apply_err_mv = 0
+let vpw_overshoot_mv = 0
 let held_ok = 0
 foreach direction down up
   let t_settle_us_$direction = 0
   let t_settle_25mv_us_$direction = 0
   let vpw_apply_err_mv_$direction = 0
+  let vpw_overshoot_mv_$direction = 0
+  let iota_apply_ua_$direction = 0
 end
 foreach code rbb zbb fbb
   let pm_$code = 0
@@ -301,11 +296,12 @@ foreach code rbb zbb fbb
   end
 end
 
-* Code steps at tedge: FBB to RBB, where the OTA's second stage sinks the well current, then
-* RBB to FBB, where its class-A source must charge the well.
+* Code steps at tedge: FBB to RBB after a leaky die's window, where the OTA's second stage
+* sinks the well current, then RBB to FBB after a slow die's, where its booster must source it.
 let t_settle_us = 0
 let t_settle_25mv_us = 0
 let vpw_apply_err_mv = 0
+let vpw_overshoot_mv = 0
 let held_ok = 1
 foreach direction down up
   strcmp sourcing $direction up
@@ -316,15 +312,16 @@ foreach direction down up
     alter vstep_sign dc = -1
     alter vrbb dc = $&vsup
     alter vfbb dc = 0
+    alter vdie dc = 0
   else
     alter vstep_sign dc = 1
     alter vrbb dc = 0
     alter vfbb dc = $&vsup
+    alter vdie dc = 1
   end
-  tran 1n 3.2u 0 10n
+  tran 1n $&t_stop 0 10n
 
-  * code edge, equal to .param tedge
-  let tedge = 0.2e-6
+  let tedge = t_edge
   let final = v(well)[length(v(well)) - 1]
   let level_after = level_rbb
   if $sourcing = 0
@@ -360,6 +357,26 @@ foreach direction down up
   if vpw_apply_err_mv_$direction gt vpw_apply_err_mv
     let vpw_apply_err_mv = vpw_apply_err_mv_$direction
   end
+
+  * overshoot beyond the final level after the code edge
+  let vpw_peak = 1e30
+  if $sourcing = 0
+    meas tran vpw_peak max v(well) from=$&tedge to=$&t_stop
+    let vpw_overshoot_mv_$direction = 1000 * (vpw_peak - final)
+  else
+    meas tran vpw_peak min v(well) from=$&tedge to=$&t_stop
+    let vpw_overshoot_mv_$direction = 1000 * (final - vpw_peak)
+  end
+  if vpw_peak gt 1e29
+    echo "ERROR: p-well peak after the code edge not measured"
+    let missing = missing + 1
+  end
+  if vpw_overshoot_mv_$direction gt vpw_overshoot_mv
+    let vpw_overshoot_mv = vpw_overshoot_mv_$direction
+  end
+  let iota_apply = 1e30
+  meas tran iota_apply find i(viota) at=$&t_apply_end
+  let iota_apply_ua_$direction = 1e6 * iota_apply
 
   * Held data, first (0) and last (15) rows: each checked cell
   * must hold its checkerboard value by half the supply, before the step and at the end.
@@ -436,6 +453,11 @@ echo "iota_ua = $&iota_zbb"
 echo "iota_rbb_ua = $&iota_rbb"
 echo "iota_fbb_ua = $&iota_fbb"
 echo "vpw_apply_err_mv = $&vpw_apply_err_mv"
+echo "vpw_overshoot_mv = $&vpw_overshoot_mv"
+echo "vpw_overshoot_down_mv = $&vpw_overshoot_mv_down"
+echo "vpw_overshoot_up_mv = $&vpw_overshoot_mv_up"
+echo "iota_apply_down_ua = $&iota_apply_ua_down"
+echo "iota_apply_up_ua = $&iota_apply_ua_up"
 echo "held_ok = $&held_ok"
 echo "t_settle_down_us = $&t_settle_us_down"
 echo "t_settle_up_us = $&t_settle_us_up"
