@@ -110,6 +110,11 @@ Iprobe 0 vpw DC 0 AC 0
 * Operating-point hints: without them every operating point falls back to gmin stepping,
 * and each iteration is slow because of the 256 bitcell nodesets.
 .nodeset v(vpw)=0 v(out)=0 v(xbbd.xota.cs)=1 v(xbbd.xota.o1)=0.35 v(xbbd.xota.d2)=0.35
+* The monitor's four SR latches start cleared, as after a calibration's clear step. Left free,
+* one of them sat half-way at the operating point and sent some corners to the transient fallback,
+* which lost the checked cells.
+.nodeset v(xmon.xlo.q)=0 v(xmon.xlo.qb)={vdd} v(xmon.xhi.q)=0 v(xmon.xhi.qb)={vdd}
+.nodeset v(xmon.xdr.q)=0 v(xmon.xdr.qb)={vdd} v(xmon.xdf.q)=0 v(xmon.xdf.qb)={vdd}
 
 * array load on the p-well, checkerboard held in retention
 .subckt row_even bit wl vdda vss vpw
