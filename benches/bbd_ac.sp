@@ -113,8 +113,12 @@ Iprobe 0 vpw DC 0 AC 0
 * The monitor's four SR latches start cleared, as after a calibration's clear step. Left free,
 * one of them sat half-way at the operating point and sent some corners to the transient fallback,
 * which lost the checked cells.
-.nodeset v(xmon.xlo.q)=0 v(xmon.xlo.qb)={vdd} v(xmon.xhi.q)=0 v(xmon.xhi.qb)={vdd}
-.nodeset v(xmon.xdr.q)=0 v(xmon.xdr.qb)={vdd} v(xmon.xdf.q)=0 v(xmon.xdf.qb)={vdd}
+.nodeset v(lo)=0 v(xmon.xlo.qb)={vdd} v(hi)=0 v(xmon.xhi.qb)={vdd}
+.nodeset v(xmon.dum_r)=0 v(xmon.xdr.qb)={vdd} v(xmon.dum_f)=0 v(xmon.xdf.qb)={vdd}
+
+* The booster's mirror nodes carry no current at balance and float at the cold corners, where
+* Newton then gave up; the hints put them where they rest.
+.nodeset v(xbbd.xota.x)={vneg} v(xbbd.xota.y)={vneg} v(xbbd.xota.m)={vdd-0.4} v(xbbd.xota.m2)={vdd-0.4}
 
 * array load on the p-well, checkerboard held in retention
 .subckt row_even bit wl vdda vss vpw
