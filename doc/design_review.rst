@@ -389,3 +389,39 @@ when the round was held, "after" figures from the runs named.
        point judged. After (signoff sim snm at all 20 points, 30 samples each, schematic
        bitcell): at least 230.4 mV (sf, 85 C, 1.62 V, ZBB), every point met; FBB judged at
        ss and fs, RBB at ff and sf (the datasheet gives the bias at each point).
+   * - R5.32
+     - The driver's second stage sourced only its 3 uA class-A current, so the RBB-to-FBB step
+       slewed at about 0.6 V/us. The whole macro at fs, 85 C, 1.62 V with a leaky die and then
+       a slow one overshot to +295 mV and was 43.3 mV from its level when ready rose
+       (main_ok 0), while bbd_ac at that point reported the step 22.4 mV short: the bench did
+       not start from the macro's state.
+     - high
+     - A slew booster beside the Miller OTA: a second, small input pair whose sides each sink
+       0.5 uA before their diodes conduct, so it carries nothing near balance and, beyond
+       about 30 mV of error, moves the first stage's output so that the second stage pushes up
+       to about 30 uA into the well or pulls it out. bbd_ac runs a calibration before each
+       step, with the whole monitor in the deck, so that the code changes as APPLY resets the
+       integrators, and it prints the overshoot beside the error at the end of the apply
+       step. N_BIAS stays 11. Rows of the project's own hold bbd_ac.vpw_apply_err_mv to 5 mV
+       at all 20 points and the whole macro with the leaky die first to main_ok 1.
+     - Before: top at fs, 85 C, 1.62 V, first_die = 1 (signoff sim, extracted blocks) 43.28 mV
+       from the level at ready, main_ok 0. After: the same run 1.08 mV at ready (1.71 mV at
+       the first wake), main_ok 1; bbd_ac (signoff sim, extracted driver) 0.56 to 3.10 mV at
+       the end of the apply step at the points run while the booster was designed, phase
+       margin at least 64.8 deg. The overshoot is still up to 34.9 mV (fs, -40 C, 1.62 V),
+       against 5 mV, and stays in signoff/pending with the attempts in doc/failures.md.
+       make crossings was not rerun on the redrawn driver.
+   * - R5.33
+     - The checkerboard at 100 MHz moved the p-well by -82 to +57 mV from its level in five
+       whole-macro runs, and no bench printed it.
+     - medium
+     - top prints the p-well's largest excursion over each wake's accesses
+       (vpw_excursion_mv). No decoupling that kept the phase margin and the step time was
+       found, so the far ends were checked instead: snm and array_rw take a p-well offset
+       (vpw_offset_mv and vpw_offset) and were run at the worst corners with the well moved
+       by -85 and +60 mV.
+     - Before: -61.0 to +41.0 mV (top at fs, 85 C, 1.62 V, first_die = 1, extracted blocks).
+       After: -60.1 to +39.8 mV in the same run with the booster, listed in signoff/pending.
+       snm at sf, 85 C, 1.62 V, 30 samples (signoff sim, schematic bitcell): 236.1 mV with
+       the well 85 mV low and 225.7 mV with it 60 mV high, against 230.4 mV at its level and
+       120 mV required.
