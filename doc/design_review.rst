@@ -375,6 +375,21 @@ when the round was held, "after" figures from the runs named.
      - Severity
      - Fix
      - Covering test or run, and its result
+   * - R5.29
+     - A wake cut off the access in flight. ready fell with wake, and rdy cleared ctrl's ce
+       flop asynchronously, which gates wlen and wen, so a wake during a write pulse truncated
+       it, and a bit caught while flipping could end neither old nor new.
+     - medium
+     - Only the two synchroniser flops clear when rdy falls. ce is gated by the synchronised
+       ready before a plain flop, so an access captured before the wake keeps its wordline and
+       write pulses to the fall of clk, and none is captured while ready is low. ctrl was
+       redrawn with the plain flop; the array's lvs matches.
+     - Before: no bench ran a wake during an access. After: array_rw wake trials on the
+       extracted array (make wake-access, doc/wake_access.md), rdy falling from 2.0 ns before
+       to 8.5 ns after the write's clock edge in 0.1 ns steps, 106 trials at each corner. At
+       tt, 27 C, 1.8 V 18 read back old and 88 new; at ss, -40 C, 1.62 V 15 old and 91 new;
+       none neither, and every write taken kept its whole pulse (wen 4.83 to 4.90 ns at tt,
+       4.53 to 4.75 ns at ss).
    * - R5.30
      - read_snm was judged at tt alone and under ZBB alone, because the row named no corners
        and snm's mismatch samples ran at the typical corner only. FBB and RBB were never

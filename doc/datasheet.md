@@ -37,13 +37,15 @@ The replica is 64 nfet_01v8 devices with the pull-down's width and length in the
 | clk_cal | in | 10 MHz | sequencer clock, kept running through retention |
 | rst_n | in | asynchronous, active low | sequencer reset; the code is ZBB |
 | wake | in | rising edge | starts a calibration; a wake during a calibration restarts it |
-| ready | out | | low from wake until the p-well has settled at the new code |
+| ready | out | | low from wake until the p-well has settled at the new code (within 1.08 mV of it after an RBB-to-FBB step at fs, 85 C, 1.62 V, top with the leaky die first, extracted) |
 | bin[1:0] | out | | 00 nominal (ZBB), 01 slow (FBB), 10 leaky (RBB), 11 invalid pair (ZBB) |
 | clk | in | 100 MHz | access clock, run by the system only after ready |
 | ce, we, a[3:0], d[15:0] | in | | captured at the rising edge of clk |
 | q[15:0] | out | | read data, valid before the next rising edge of clk |
 
 The first access is taken on the third rising edge of clk after ready, because ce and we pass a two-flop synchroniser on clk.
+
+A wake may come while an access is in flight. ready falls with wake and clears only the two synchroniser flops on clk, so an access taken at a rising edge of clk before ready fell keeps its full wordline and write pulses until clk falls, and no access is taken while ready is low. A write in flight at a wake therefore leaves its word with either its old or its new data. doc/wake_access.md gives the trials at tt and ss (106 at each corner, rdy falling from 2 ns before to 8.5 ns after the write's clock edge in 0.1 ns steps, on the extracted array): every word read back old or new.
 
 ## Operating conditions
 
