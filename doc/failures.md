@@ -215,3 +215,28 @@ In the first trial schedule two clock pulse sources ran in series and overlapped
 
 ## Wake sweep started after the capture boundary
 The first sweep of rdy's fall started 0.5 ns before the write's clock edge, but at ss, -40 C, 1.62 V ce is still captured when rdy falls 0.39 ns before clk at the array's pins, so the sweep never saw the boundary between old and new data. It now starts 2.0 ns before the edge.
+
+## Driver's steps pass their level after the slew booster
+The class-A second stage sourced only 3 uA, so the RBB-to-FBB step ended the apply step 22.4 mV short in bbd_ac and the whole macro at fs, 85 C, 1.62 V with the leaky die first was 43.3 mV off at ready (main_ok 0). A dead-zone slew booster beside the Miller OTA fixed the step, and its sizing took four attempts (schematic driver in a test deck at fs, 85 C, 1.62 V unless named):
+
+1. The booster pulled the first stage's output down 8 times its excess current and pushed 120 times into the well. The well stalled 45 mV short for 0.4 us and ended the step 2.5 mV short, because the output rose faster than the Miller loop let the first stage follow and the second stage's sink absorbed the booster's current.
+2. With the pull raised to 32 to 48 times against 160 on the well, the first stage fell below the sink's threshold, the Miller loop wound up and the well overshot by 8 to 78 mV. At 24 against 120 it settled in 0.84 us with no overshoot.
+3. The 24 units drawn as four devices of w=6 overshot 35 to 52 mV at fs, 85 C and ss, -40 C, because wide devices carry more than their width ratio against the w=1 reference. Two devices of w=6 (12 times) settled in at most 0.83 us with at most 0.6 mV of overshoot at every point of the test deck.
+4. On the extracted driver in bbd_ac the steps end the apply step within 3.10 mV at the 19 points run and the macro is 1.08 mV off at ready, but the well passes its level by up to 34.9 mV (fs, -40 C, 1.62 V). The input pair's common source follows the well and kicks the 0.7 MOhm ladder tap, and the well follows the tap. Halving the input pair cut the overshoot at fs, 85 C, 1.62 V from 10.3 to 7.5 mV (extracted, bbd_ac) but raised the OTA's offset sigma from 4.1 to 5.0 mV (30 schematic seeds at tt), so it was not taken.
+
+The overshoot stays in signoff/pending. A lower-impedance tap is the next lever.
+
+## P-well excursion under accesses
+The checkerboard at 100 MHz moves the p-well by -71.4 to +50.6 mV at tt, 27 C, 1.8 V and -60.1 to +39.8 mV at fs, 85 C, 1.62 V (top, extracted blocks), mostly a dip of about 5 ns at each write when the bitlines swing, which no loop near 1 MHz can follow. Three schematic trials of capacitance on the well failed: 7 pF took the phase margin to 42 deg; 7 pF with the Miller capacitor doubled to 2.4 pF kept 62 deg but left the RBB-to-FBB step 20.8 mV short; 4 pF with 1.8 pF kept 61.7 deg but left it 6.5 mV short at 1.14 us. Holding 25 mV likely needs an OTA compensated at its output, where decoupling adds margin. The read SNM was checked with the well 85 mV low and 60 mV high instead (snm at sf, 85 C, 1.62 V), and it holds.
+
+## Booster columns shorted
+The booster's NMOS and PMOS rows first shared x positions over the channel, so a PMOS riser landed on an NMOS column and shorted o1, pb and the booster's mirror nodes (lvs of bb_ota). The PMOS row now lies right of the NMOS row.
+
+## Thick-oxide strip in the booster's ring
+The p-well ring's thick-oxide strip was left 0.54 um wide in wider riser gaps and at the ring's ends (DRC hvi.1). The risers now sit in the normal 0.9 um gaps and the ring keeps 0.81 um from the end devices.
+
+## Booster directions swapped in bbd_ac
+ngspice's strcmp returns 0 for equal strings, so the die and overshoot branches of the new bbd_ac were inverted at first and printed a 499 mV overshoot. The tests now compare against 0.
+
+## Lost checkerboard in bbd_ac's operating point
+With the monitor in bbd_ac, one SR latch sat half-way and the booster's idle nodes floated at -40 C, so operating points fell back to the transient op and lost the load's checkerboard (inverted at tt, lost at ss, -40 C, 1.62 V and fs, -40 C, 1.98 V). The first and last rows start by .ic, and the latches and the booster's idle nodes have node sets.
