@@ -236,7 +236,7 @@ The booster's NMOS and PMOS rows first shared x positions over the channel, so a
 The p-well ring's thick-oxide strip was left 0.54 um wide in wider riser gaps and at the ring's ends (DRC hvi.1). The risers now sit in the normal 0.9 um gaps and the ring keeps 0.81 um from the end devices.
 
 ## Booster directions swapped in bbd_ac
-ngspice's strcmp returns 0 for equal strings, so the die and overshoot branches of the new bbd_ac were inverted at first and printed a 499 mV overshoot. The tests now compare against 0.
+ngspice's strcmp returns 0 for equal strings, so the die and overshoot branches of the new bbd_ac were inverted at first and printed a 499 mV overshoot. The branches were corrected before any figure was taken.
 
 ## Lost checkerboard in bbd_ac's operating point
 With the monitor in bbd_ac, one SR latch sat half-way and the booster's idle nodes floated at -40 C, so operating points fell back to the transient op and lost the load's checkerboard (inverted at tt, lost at ss, -40 C, 1.62 V and fs, -40 C, 1.98 V). The first and last rows start by .ic, and the latches and the booster's idle nodes have node sets.
