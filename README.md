@@ -50,7 +50,7 @@ The table holds the specification's rows as the whole sign-off run measured them
 | flow_derate | flow.derate_pct | at least 5 % | 5 % | | routed cal_seq |
 | array_words_read_back (signoff/array.toml) | array_rw.words_ok | at least 48 (the project's own) | 48 at tt, ss and ff | 48 | extracted array alone |
 
-Four rows and two goals of the project's own sit beside them in signoff/sram_abb.toml. bias_step_holds_data checks that the checkerboard cells of the first and last rows keep their data across the FBB-to-RBB and RBB-to-FBB steps in bbd_ac (1 at all 20 points), and bias_driver_phase_margin_typical holds the phase margin at the nominal point (77.9 deg). sequencer_retention_current and sequencer_calibration_current hold the sequencer's own current, synthesised onto sky130_fd_sc_hd and simulated at transistor level by seq_power at tt: 0.074 uA in retention and 4.82 uA from wake to ready. The goals add them to the specification's two current rows: 7.91 uA in retention against 20 uA, and 13.99 uA in calibration against 60 uA.
+Six rows and two goals of the project's own sit beside them in signoff/sram_abb.toml. bias_step_apply_error holds bbd_ac's p-well within 5 mV of its level at the end of the apply step at all 20 points, and main_sourcing_step runs the whole macro at fs, 85 C, 1.62 V with the leaky die first (first_die = 1), so that its second wake steps the p-well from RBB to FBB, and asks for main_ok 1 there. bias_step_holds_data checks that the checkerboard cells of the first and last rows keep their data across the FBB-to-RBB and RBB-to-FBB steps in bbd_ac (1 at all 20 points), and bias_driver_phase_margin_typical holds the phase margin at the nominal point (77.9 deg). sequencer_retention_current and sequencer_calibration_current hold the sequencer's own current, synthesised onto sky130_fd_sc_hd and simulated at transistor level by seq_power at tt: 0.074 uA in retention and 4.82 uA from wake to ready. The goals add them to the specification's two current rows: 7.91 uA in retention against 20 uA, and 13.99 uA in calibration against 60 uA.
 
 The sequencer runs in d_cosim in the whole macro and draws no supply current there, so i_ret_ua and i_cal_ua cover the transistor-level cells only (every analog block, the array with its periphery and the kit buffers around the sequencer), and only the goals' sums include the logic. seq_power leaves out the clock tree and the port buffers that the flow adds (three clkbuf_16 in the routed block).
 
@@ -180,7 +180,7 @@ make top        # builds the sequencer and the layouts, then runs the whole macr
 .ci/run         # installs what it uses, then runs the test command: make test
 ```
 
-`make test` is the test command. It runs the tcltest suite (tests/all.tcl) and then `signoff run` on signoff/lmon_core.toml, signoff/array.toml, signoff/bbdrv.toml and signoff/sram_abb.toml, whole. `make layouts` draws the three blocks (`make layout`, `make array-layout` and `make driver-layout` one each). `make sim BENCH=thr CORNER=ss` runs any one bench at one corner and its temperature and supply ends, and `make crossings` runs each block's shortest bench at the crossings of doc/crossings.md, outside CI. `make sweep` runs the model's sweep (10,000 spread dies and 4,000 near the thresholds) and writes doc/sweep.md, and `make plots` (after `make sweep`) runs a whole-macro wake and thr at tt, ss and ff and draws the datasheet's plots into doc/, with matplotlib from PyPI in a virtual environment under build/. Both are outside CI.
+`make test` is the test command. It runs the tcltest suite (tests/all.tcl) and then `signoff run` on signoff/lmon_core.toml, signoff/array.toml, signoff/bbdrv.toml and signoff/sram_abb.toml, whole. The three block configurations run side by side with the macro's on one core each, the macro's on seven (MACRO_CORES), and their output follows the macro's. Seven whole-macro runs (about 2.5 GB each) and an array_rw run (2.3 GB) take about 20 GB, so a machine with less memory should lower MACRO_CORES. `make wake-access CORNER=ss` runs the wake trials of doc/wake_access.md, outside CI. `make layouts` draws the three blocks (`make layout`, `make array-layout` and `make driver-layout` one each). `make sim BENCH=thr CORNER=ss` runs any one bench at one corner and its temperature and supply ends, and `make crossings` runs each block's shortest bench at the crossings of doc/crossings.md, outside CI. `make sweep` runs the model's sweep (10,000 spread dies and 4,000 near the thresholds) and writes doc/sweep.md, and `make plots` (after `make sweep`) runs a whole-macro wake and thr at tt, ss and ff and draws the datasheet's plots into doc/, with matplotlib from PyPI in a virtual environment under build/. Both are outside CI.
 
 | folder | contents |
 |---|---|
