@@ -169,4 +169,4 @@ The bin map is that run's 10,000-die sweep of the model, with five dies binned a
 
 ![bbdrv layout](bbdrv.png)
 
-The layout pictures are the three drawn blocks as `make png` draws them: lmon_core (266.3 by 148.0 um, 39,392 um2), the array (116.5 by 122.8 um, 14,309 um2) and the body-bias driver (134.2 by 98.1 um, 13,170 um2).
+The layout pictures are the three drawn blocks as `make png` draws them: lmon_core (266.3 by 148.0 um, 39,392 um2), the array (116.5 by 122.8 um, 14,309 um2) and the body-bias driver with the OTA's slew booster (198.2 by 100.1 um, 19,851 um2).
