@@ -68,7 +68,7 @@ Three blocks are drawn, each by Magic Tcl scripts from the kit's device generato
 |---|---|---|---|---|
 | lmon_core | layout/lmon_core.tcl with replica.tcl, mirror.tcl, intcap.tcl and cmp.tcl | 266.3 by 148.0 um | 39,392 um2 | signoff/lmon_core.toml |
 | array | layout/array.tcl with bitcell.tcl, core.tcl, rowdec.tcl, column.tcl, ctrl.tcl and columns.tcl, on the floorplan of array_plan.tcl | 116.5 by 122.8 um | 14,309 um2 | signoff/array.toml |
-| bbdrv | layout/bbdrv.tcl with bb_ota.tcl and bb_ladder.tcl | 134.2 by 98.1 um | 13,170 um2 | signoff/bbdrv.toml |
+| bbdrv | layout/bbdrv.tcl with bb_ota.tcl and bb_ladder.tcl | 198.2 by 100.1 um | 19,851 um2 | signoff/bbdrv.toml |
 
 Each configuration is of kind analog: the kit's KLayout deck and Magic's full rules on every piece, LVS of every piece against its schematic, extraction, one row on the block alone at tt, ss and ff, and planted faults.
 
