@@ -242,4 +242,4 @@ ngspice's strcmp returns 0 for equal strings, so the die and overshoot branches 
 With the monitor in bbd_ac, one SR latch sat half-way and the booster's idle nodes floated at -40 C, so operating points fell back to the transient op and lost the load's checkerboard (inverted at tt, lost at ss, -40 C, 1.62 V and fs, -40 C, 1.98 V). The first and last rows start by .ic, and the latches and the booster's idle nodes have node sets.
 
 ## Whole-macro runs past their time-out on a slower machine
-On the present machine a .ci/run on a clean clone ran seven whole-macro runs side by side with an array_rw run, and each took 25.5 to 38.6 minutes, against 11.8 to 16.3 in the earlier sign-off run. The Newton work is the same (45,380 iterations and 9,270 time points at tt against 45,275 and 9,228), so the machine is slower, not the circuit. One run (ss, -40 C, 1.98 V) passed the bench's 40-minute time-out and was stopped, which would fail the main row. The time-out is now 90 minutes. The run was stopped unfinished when the session ended, so the total sign-off time was not measured.
+On the present machine a .ci/run on a clean clone ran seven whole-macro runs side by side with an array_rw run, and each took 25.5 to 38.6 minutes, against 11.8 to 16.3 in the earlier sign-off run. The Newton work is the same (45,380 iterations and 9,270 time points at tt against 45,275 and 9,228), so the machine is slower, not the circuit. One run (ss, -40 C, 1.98 V) ended without a result after about 40 minutes, with no error in its log and no out-of-memory kill, which matches the bench's 40-minute time-out and would fail the main row. The time-out is now 90 minutes. The run was stopped unfinished when the session ended, so the total sign-off time was not measured.
