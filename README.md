@@ -38,7 +38,7 @@ The table holds the specification's rows as the whole sign-off run measured them
 | threshold_low_error (signoff/lmon_core.toml) | thr.lo_err_pct | at most 30 % | 7.19 % (ff); 4.60 % at tt, 2.46 % at ss | | extracted, lmon_core alone |
 | bias_driver_phase_margin | bbd_ac.pm_deg | at least 60 deg | 71.7 deg (fs, 85 C, 1.62 V) | 77.9 deg | extracted driver |
 | bias_driver_phase_margin (signoff/bbdrv.toml) | bbd_ac.pm_deg | at least 60 deg | 73.5 deg (ff); 77.9 deg at tt, 92.1 deg at ss | | extracted driver alone |
-| read_snm | snm.rsnm_mv | mean less 3 sigma at least 120 mV at each of the 20 points | 230.4 mV (sf, 85 C, 1.62 V, ZBB, 30 samples) | 292.2 mV (tt, 85 C, 1.62 V) | schematic bitcell |
+| read_snm | snm.rsnm_mv | mean less 3 sigma at least 120 mV at each of the 20 points | 230.4 mV (sf, 85 C, 1.62 V, ZBB, 30 samples; signoff sim snm at the 20 points, not the sign-off run) | 292.2 mV (tt, 85 C, 1.62 V) | schematic bitcell |
 | retention_periphery_current | top.i_ret_ua | at most 20 uA | 7.84 uA | 7.84 uA | extracted (monitor, array, driver) |
 | calibration_supply_current | top.i_cal_ua | at most 60 uA | 9.17 uA | 9.17 uA | extracted (monitor, array, driver) |
 | model_trip_agreement | model.trip_err_pct | at most 10 % | 2.72 % (ff); 1.72 % at tt, 0.55 % at ss | 1.72 % | model against extracted monitor |

@@ -104,7 +104,7 @@ Every figure below comes from the sign-off run of 2026-12-23 (`.ci/run` on a cle
 | p-well error at the end of the apply step | at most 5 mV (budget) | 1.45 mV (fs, 85 C, 1.62 V), 3.10 mV (ss, 85 C, 1.62 V), 0.32 mV (ff, -40 C, 1.98 V) | extracted driver | bbd_ac, three points |
 | p-well overshoot beyond its final level | at most 5 mV (budget) | 10.3 mV (fs, 85 C, 1.62 V, FBB to RBB), 5.4 mV (ss, 85 C, 1.62 V), 7.2 mV (ff, -40 C, 1.98 V) | extracted driver | bbd_ac, three points |
 | p-well at ready, whole macro, RBB to FBB | within 5 mV | 1.08 mV (1.71 mV at the first wake) | extracted | top at fs, 85 C, 1.62 V with the leaky die first |
-| p-well excursion under the checkerboard at 100 MHz | within 25 mV (budget) | -60.1 to +39.8 mV at RBB, -50.5 to +25.7 mV at FBB | extracted | top at fs, 85 C, 1.62 V with the leaky die first |
+| p-well excursion under the checkerboard at 100 MHz | within 25 mV (budget) | -60.1 to +39.8 mV at RBB, -50.5 to +25.7 mV at FBB (fs, 85 C, 1.62 V, leaky die first); -83.0 to +58.2 mV worst over seven points (tt, -40 C, 1.98 V) | extracted | top, signoff sim at fs and seven runs of an unfinished .ci/run |
 | data held across both steps | held | held at all 20 points | extracted driver, schematic load | bbd_ac |
 | read SNM, mean less 3 sigma, under the corner's bias | at least 120 mV | 230.4 mV worst (sf, 85 C, 1.62 V, ZBB) | schematic bitcell | signoff sim snm, 30 samples at each of the 20 points |
 | retention current, bias held, array supply excluded | at most 20 uA | 7.84 uA for the transistor-level cells, 7.91 uA with the sequencer | extracted, and synthesised kit cells | top at tt, seq_power |
