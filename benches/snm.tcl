@@ -5,6 +5,7 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model decks.tcl]
+source [file join $root model fit.tcl]
 
 proc fail {message} {
     puts stderr "snm: $message"
@@ -50,8 +51,8 @@ proc spice {name} {
 }
 
 proc figure {text name} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
-        fail "no figure $name in the log"
+    if {[catch {lmonfit::figure $text $name} value]} {
+        fail "no figure $name in the log ($value)"
     }
     return $value
 }
