@@ -22,7 +22,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-The table holds the specification's rows as the whole sign-off run measured them (`.ci/run` on a clean clone of the landed change, 2026-12-23, all four configurations, each ending `SIGNOFF PASS`). The source column says what was simulated. "extracted" rows ran lmon_core, the array and the body-bias driver as their extracted layouts (capacitance only), with the array's p-well resistance and junction, the sequencer's kit buffers and bridges and the top-level wire estimates as schematic. The thr figures at the nominal tt point (1.80 V, 27 C) come from the model bench, which runs thr there in the same sign-off run. doc/datasheet.md gives the same results with the run behind each.
+The table holds the specification's rows as the whole sign-off run measured them (`.ci/run` on a clean clone of the landed change, 2026-12-23, all four configurations, each ending `SIGNOFF PASS`). That run predates the fifth review's repairs (the driver's slew booster, the access control's plain ce flop, snm at 20 points), and no whole sign-off run has finished since, so rows that those repairs touch are stale unless they name another run. In seven whole-macro runs of an unfinished .ci/run after the repairs (tt at five points, ss at -40 C, 1.62 V and 85 C, 1.62 V) main_ok was 1 everywhere, the p-well was 1.64 to 2.61 mV from its level at ready, and at tt, 27 C, 1.8 V i_ret_ua was 8.64 uA and i_cal_ua 9.96 uA; bbd_ac's phase margin over the 20 points ran 64.6 to 83.2 deg in design runs (signoff sim). The source column says what was simulated. "extracted" rows ran lmon_core, the array and the body-bias driver as their extracted layouts (capacitance only), with the array's p-well resistance and junction, the sequencer's kit buffers and bridges and the top-level wire estimates as schematic. The thr figures at the nominal tt point (1.80 V, 27 C) come from the model bench, which runs thr there in the same sign-off run. doc/datasheet.md gives the same results with the run behind each.
 
 | row | figure | limit | worst in the sign-off run | at tt, 1.80 V, 27 C | source |
 |---|---|---|---|---|---|
