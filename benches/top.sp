@@ -19,6 +19,7 @@
 .include ../cells/bb_ladder.spice
 .include ../cells/bb_ota.spice
 .include ../cells/bbdrv.spice
+.include ../cells/abb.spice
 .include ../cells/sram_abb.spice
 .include vgrep.inc
 .include top_stim.inc
@@ -111,14 +112,14 @@ Xload_q15 q15 0 0 vdd vdd load_q15 sky130_fd_sc_hd__buf_1
 * d_cosim outputs are still 0 at the operating point, which left all four nodes at vdd. The first
 * reset then discharged them and pulled both mirror gates down by 70 mV, and they were still
 * 10 mV short 5 us later, so the first wake saw a lower threshold than thr.
-.ic v(xdut.xmon.rep1)=0 v(xdut.xmon.rep3)=0 v(xdut.xmon.ref3)=0 v(xdut.xmon.ref1)=0
+.ic v(xdut.xabb.xmon.rep1)=0 v(xdut.xabb.xmon.rep3)=0 v(xdut.xabb.xmon.ref3)=0 v(xdut.xabb.xmon.ref1)=0
 
 .control
 set num_threads=1
-save v(wake) v(ready) v(clk) v(bin0) v(bin1) v(xdut.vpw) v(xdut.int_rst) v(xdut.cmp_en)
+save v(wake) v(ready) v(clk) v(bin0) v(bin1) v(xdut.vpw) v(xdut.xabb.int_rst) v(xdut.xabb.cmp_en)
 + i(vvdd) i(vvdda) i(vssrep)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xdut.xmon.rep1) v(xdut.xmon.rep3) v(xdut.xmon.ref3) v(xdut.xmon.ref1)
++ v(xdut.xabb.xmon.rep1) v(xdut.xabb.xmon.rep3) v(xdut.xabb.xmon.ref3) v(xdut.xabb.xmon.ref1)
 tran 10n $&t_stop
 rusage all
 
@@ -143,8 +144,8 @@ while k le n_wakes
   let tcheck = tw + 20n
   meas tran rlow find v(ready) at=$&tcheck
   meas tran trdy when v(ready)=$&vhalf rise=1 td=$&tw
-  meas tran tws when v(xdut.int_rst)=$&vhalf fall=1 td=$&tw
-  meas tran twe when v(xdut.cmp_en)=$&vhalf rise=1 td=$&tw
+  meas tran tws when v(xdut.xabb.int_rst)=$&vhalf fall=1 td=$&tw
+  meas tran twe when v(xdut.xabb.cmp_en)=$&vhalf rise=1 td=$&tw
   meas tran irep avg i(vssrep) from=$&tws to=$&twe
   let tbin = trdy + 20n
   meas tran vb0 find v(bin0) at=$&tbin
@@ -209,7 +210,7 @@ echo "profile: first accesses $&n_access retention $&n_retention total $&n_total
 
 * wake waveforms for the datasheet plot (gen/plots.py)
 set wr_singlescale
-wrdata wake.txt v(wake) v(ready) v(xdut.vpw) v(xdut.xmon.rep1) v(xdut.xmon.rep3) v(xdut.xmon.ref3) v(xdut.xmon.ref1)
+wrdata wake.txt v(wake) v(ready) v(xdut.vpw) v(xdut.xabb.xmon.rep1) v(xdut.xabb.xmon.rep3) v(xdut.xabb.xmon.ref3) v(xdut.xabb.xmon.ref1)
 .endc
 
 .end
