@@ -103,6 +103,14 @@ proc top::retention_window {} {
 # in volts, seconds and amperes. A failed measure leaves its sentinel: -1 for a time, 1e30 for
 # a voltage or a current.
 proc top::parse_log {text} {
+    set parsed [read_records $text]
+    if {[dict get $parsed bench] eq ""} { error "no bench line in the log" }
+    if {[dict get $parsed currents] eq ""} { error "no current line in the log" }
+    return $parsed
+}
+
+# Every record of a deck's log, by kind; other lines (ngspice's own listings) are passed over
+proc top::read_records {text} {
     set bench {}
     set wakes {}
     set accesses {}
@@ -134,8 +142,6 @@ proc top::parse_log {text} {
             }
         }
     }
-    if {$bench eq ""} { error "no bench line in the log" }
-    if {$currents eq ""} { error "no current line in the log" }
     dict create bench $bench wakes $wakes accesses $accesses samples $samples currents $currents
 }
 
@@ -192,15 +198,33 @@ proc top::code_level {bin vneg vbbref} {
     }
 }
 
+# One wake line judged: whether ready rose after the wake, and if so the wake-to-ready time,
+# the replica current, the bin against the bins that current allows, and the p-well's distance
+# from its code's level when ready rose
+proc top::wake_figures {record vdd vneg vbbref} {
+    variable vpw_tol_mv
+
+    lassign $record k t_wake t_ready ready_after t_start t_end i_rep bin0 bin1 vpw
+    set k [expr {int($k)}]
+    set vhalf [expr {$vdd / 2.0}]
+    set raised [expr {$t_wake >= 0 && $t_ready > $t_wake && $ready_after < $vhalf}]
+    if {!$raised} { return [dict create k $k raised 0] }
+
+    if {$t_start < 0 || $t_end <= $t_start} { error "wake $k: no integration window" }
+    if {[unmeasured $i_rep $bin0 $bin1 $vpw]} { error "wake $k: a failed measure" }
+    set i_rep_na [expr {$i_rep * 1e9}]
+    set bin [expr {($bin1 > $vhalf ? 2 : 0) + ($bin0 > $vhalf ? 1 : 0)}]
+    set error_mv [expr {abs($vpw - [code_level $bin $vneg $vbbref]) * 1e3}]
+    dict create k $k raised 1 ready_us [expr {($t_ready - $t_wake) * 1e6}] i_rep_na $i_rep_na \
+        bin $bin bin_ok [expr {$bin in [allowed_bins $i_rep_na]}] \
+        error_mv $error_mv level_ok [expr {$error_mv <= $vpw_tol_mv}]
+}
+
 # figures of one run from its parsed log
 proc top::figures {parsed} {
-    variable period_ns
-    variable sample_ns
-    variable vpw_tol_mv
     variable words_needed
 
     lassign [dict get $parsed bench] vdd vneg vbbref
-    set vhalf [expr {$vdd / 2.0}]
     lassign [timeline] schedule
     set wakes [dict get $parsed wakes]
     if {[llength $wakes] != [llength $schedule]} {
@@ -214,32 +238,24 @@ proc top::figures {parsed} {
     set t_ready_us ""
     set vpw_ready_err_mv 0.0
     foreach record $wakes {
-        lassign $record k t_wake t_ready ready_after t_start t_end i_rep bin0 bin1 vpw
-        set k [expr {int($k)}]
-        set raised [expr {$t_wake >= 0 && $t_ready > $t_wake && $ready_after < $vhalf}]
-        if {!$raised} {
+        set wake [wake_figures $record $vdd $vneg $vbbref]
+        set k [dict get $wake k]
+        if {![dict get $wake raised]} {
             set all_raised 0
             set all_bins 0
             set all_levels 0
             dict set figures bin_ok_$k 0
             continue
         }
-        set ready_us [expr {($t_ready - $t_wake) * 1e6}]
+        set ready_us [dict get $wake ready_us]
         if {$t_ready_us eq "" || $ready_us > $t_ready_us} { set t_ready_us $ready_us }
         dict set figures t_ready_us_$k [format %.4f $ready_us]
-
-        if {$t_start < 0 || $t_end <= $t_start} { error "wake $k: no integration window" }
-        if {[unmeasured $i_rep $bin0 $bin1 $vpw]} { error "wake $k: a failed measure" }
-        set i_rep_na [expr {$i_rep * 1e9}]
-        set bin [expr {($bin1 > $vhalf ? 2 : 0) + ($bin0 > $vhalf ? 1 : 0)}]
-        set bin_ok [expr {$bin in [allowed_bins $i_rep_na]}]
-        set error_mv [expr {abs($vpw - [code_level $bin $vneg $vbbref]) * 1e3}]
-        set level_ok [expr {$error_mv <= $vpw_tol_mv}]
-        if {!$bin_ok} { set all_bins 0 }
-        if {!$level_ok} { set all_levels 0 }
-        dict set figures i_rep_na_$k [format %.3f $i_rep_na]
-        dict set figures bin_$k $bin
-        dict set figures bin_ok_$k $bin_ok
+        if {![dict get $wake bin_ok]} { set all_bins 0 }
+        if {![dict get $wake level_ok]} { set all_levels 0 }
+        dict set figures i_rep_na_$k [format %.3f [dict get $wake i_rep_na]]
+        dict set figures bin_$k [dict get $wake bin]
+        dict set figures bin_ok_$k [dict get $wake bin_ok]
+        set error_mv [dict get $wake error_mv]
         dict set figures vpw_err_mv_$k [format %.2f $error_mv]
         if {$error_mv > $vpw_ready_err_mv} { set vpw_ready_err_mv $error_mv }
     }
