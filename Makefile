@@ -10,7 +10,7 @@ CORNER      ?= tt
 BENCH       ?= top
 PIECES      := replica mirror intcap cmp lmon_core
 
-.PHONY: all rtl layouts layout array-layout driver-layout png plots stim vgrep check test top sim crossings clean wake-access
+.PHONY: all rtl layouts layout array-layout driver-layout png plots startup-plot stim vgrep check test top sim crossings clean wake-access
 
 all: rtl layouts
 
@@ -93,6 +93,13 @@ plots: rtl layout png $(PLOTENV)/bin/python
 	    done; \
 	done
 	$(PLOTENV)/bin/python gen/plots.py build/plots build/sweep/dies.csv doc
+
+# Start-up plot: the bias loop from the supply ramp to the first wake at 40 us, tt and ss, from
+# the runs of the startup rows (the wakes at 1 us run too)
+startup-plot: rtl layouts $(PLOTENV)/bin/python
+	rm -rf build/startup-plot
+	signoff sim $(CONFIG) startup --out build/startup-plot --corner tt,ss --samples 0
+	$(PLOTENV)/bin/python gen/plots.py startup build/startup-plot/spec/startup doc
 
 # generated bench includes
 stim:

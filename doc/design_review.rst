@@ -440,3 +440,9 @@ when the round was held, "after" figures from the runs named.
        snm at sf, 85 C, 1.62 V, 30 samples (signoff sim, schematic bitcell): 236.1 mV with
        the well 85 mV low and 225.7 mV with it 60 mV high, against 230.4 mV at its level and
        120 mV required.
+   * - R5.28, power-up
+     - A wake 1 us after a fast supply ramp binned a typical die leaky: the mirror gates need
+       about 30 us to come down.
+     - medium
+     - The datasheet states 40 us to the first wake.
+     - startup at tt and ss; the 1 us wake is printed failing.

@@ -148,9 +148,38 @@ def plot_sweep(path, out):
     figure.savefig(out, dpi=90)
 
 
+def plot_startup(folder, out):
+    figure, (supply, gates, well) = plt.subplots(3, 1, sharex=True, figsize=(7, 6))
+    for corner, style, label in (("tt", "-", "tt, 27 C, 1.8 V"), ("ss", "--", "ss, -40 C, 1.62 V")):
+        columns = read_columns(os.path.join(folder, corner, "startup.txt"), 8)
+        time_us = [t * 1e6 for t in columns[0]]
+        vdd, iref, rep, iota, vpw, wake, ready = columns[1:]
+        supply.plot(time_us, vdd, "tab:blue", linestyle=style, label=f"vdd, {label}")
+        supply.plot(time_us, ready, "tab:green", linestyle=style, label=f"ready, {label}")
+        if corner == "tt":
+            supply.plot(time_us, wake, "tab:red", label="wake")
+        gates.plot(time_us, iref, "tab:blue", linestyle=style, label=f"iref, {label}")
+        gates.plot(time_us, rep, "tab:orange", linestyle=style, label=f"rep, {label}")
+        gates.plot(time_us, iota, "tab:green", linestyle=style, label=f"OTA bias, {label}")
+        well.plot(time_us, [v * 1e3 for v in vpw], "black", linestyle=style, label=label)
+    supply.set_ylabel("V")
+    supply.legend(loc="center right", fontsize="x-small")
+    gates.set_ylabel("mirror gates (V)")
+    gates.legend(loc="upper right", fontsize="x-small")
+    well.set_ylabel("p-well (mV)")
+    well.set_xlabel("time from the start of the supply ramp (us)")
+    well.legend(loc="upper right", fontsize="x-small")
+    figure.suptitle("Start-up and first wake 40 us after a 0.5 us supply ramp (startup)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "startup":
+        plot_startup(sys.argv[2], os.path.join(sys.argv[3], "startup.png"))
+        return
     if len(sys.argv) != 4:
-        fail("usage: plots.py RUNS_FOLDER SWEEP_CSV OUT_FOLDER")
+        fail("usage: plots.py RUNS_FOLDER SWEEP_CSV OUT_FOLDER, or plots.py startup RUNS_FOLDER OUT_FOLDER")
     folder, sweep, out = sys.argv[1:]
     plot_wake(folder, os.path.join(out, "wake_tt.png"))
     plot_trips(folder, os.path.join(out, "trips_temperature.png"))

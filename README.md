@@ -50,7 +50,7 @@ The table holds the specification's rows as the whole sign-off run measured them
 | flow_derate | flow.derate_pct | at least 5 % | 5 % | | routed cal_seq |
 | array_words_read_back (signoff/array.toml) | array_rw.words_ok | at least 48 (the project's own) | 48 at tt, ss and ff | 48 | extracted array alone |
 
-Six rows and two goals of the project's own sit beside them in signoff/sram_abb.toml. bias_step_apply_error holds bbd_ac's p-well within 5 mV of its level at the end of the apply step at all 20 points, and main_sourcing_step runs the whole macro at fs, 85 C, 1.62 V with the leaky die first (first_die = 1), so that its second wake steps the p-well from RBB to FBB, and asks for main_ok 1 there. bias_step_holds_data checks that the checkerboard cells of the first and last rows keep their data across the FBB-to-RBB and RBB-to-FBB steps in bbd_ac (1 at all 20 points), and bias_driver_phase_margin_typical holds the phase margin at the nominal point (77.9 deg). sequencer_retention_current and sequencer_calibration_current hold the sequencer's own current, synthesised onto sky130_fd_sc_hd and simulated at transistor level by seq_power at tt: 0.074 uA in retention and 4.82 uA from wake to ready. The goals add them to the specification's two current rows: 7.91 uA in retention against 20 uA, and 13.99 uA in calibration against 60 uA.
+Seven rows, a stretch row and two goals of the project's own sit beside them in signoff/sram_abb.toml. startup_first_wake ramps every supply and reference from 0 V in 0.5 us with no initial condition and wakes the bias loop (monitor, sequencer and driver, as the macro wires them, into the array's p-well) 40 us after the ramp, at tt and at ss, -40 C, 1.62 V, and asks for the right bin and a p-well within 25 mV of its level at ready (startup, signoff sim 2026-12-24: 100.3 nA gives 00 with the well 1.75 mV off, and 21.8 nA gives 01 with 1.96 mV). The stretch row startup_early_wake wakes 1 us after the ramp instead and is printed, not gated: it gives bin 10 at both points, so it stays as a known miss in signoff/pending. bias_step_apply_error holds bbd_ac's p-well within 5 mV of its level at the end of the apply step at all 20 points, and main_sourcing_step runs the whole macro at fs, 85 C, 1.62 V with the leaky die first (first_die = 1), so that its second wake steps the p-well from RBB to FBB, and asks for main_ok 1 there. bias_step_holds_data checks that the checkerboard cells of the first and last rows keep their data across the FBB-to-RBB and RBB-to-FBB steps in bbd_ac (1 at all 20 points), and bias_driver_phase_margin_typical holds the phase margin at the nominal point (77.9 deg). sequencer_retention_current and sequencer_calibration_current hold the sequencer's own current, synthesised onto sky130_fd_sc_hd and simulated at transistor level by seq_power at tt: 0.074 uA in retention and 4.82 uA from wake to ready. The goals add them to the specification's two current rows: 7.91 uA in retention against 20 uA, and 13.99 uA in calibration against 60 uA.
 
 The sequencer runs in d_cosim in the whole macro and draws no supply current there, so i_ret_ua and i_cal_ua cover the transistor-level cells only (every analog block, the array with its periphery and the kit buffers around the sequencer), and only the goals' sums include the logic. seq_power leaves out the clock tree and the port buffers that the flow adds (three clkbuf_16 in the routed block).
 
@@ -127,12 +127,14 @@ The follower's feedback is taken at the p-well rather than inside the driver: bb
 | vssrep | reference in | 0 V | replica source return |
 | clk_cal | in | 10 MHz | sequencer clock, kept running through retention |
 | rst_n | in | asynchronous, active low | sequencer reset; the code is ZBB |
-| wake | in | rising edge | starts a calibration; a wake during a calibration restarts it |
+| wake | in | rising edge | starts a calibration, the first at least 40 us after vdd, vdda, vneg, vbbref and iref are within range; a wake during a calibration restarts it |
 | ready | out | | low from wake until the p-well has settled at the new code |
 | bin[1:0] | out | | 00 nominal (ZBB), 01 slow (FBB), 10 leaky (RBB), 11 invalid pair (ZBB) |
 | clk | in | 100 MHz | access clock, run by the system only after ready |
 | ce, we, a[3:0], d[15:0] | in | | captured at the rising edge of clk |
 | q[15:0] | out | | read data, valid before the next rising edge of clk, held until the next read |
+
+An earlier first wake can give a wrong bin and a wrong bias while ready still rises on time, because the monitor's mirror gates take about 30 us to come down from the supply after a fast ramp (doc/datasheet.md, Operating conditions).
 
 Accesses are ignored until ready has passed a two-flop synchroniser on clk, so the first access is taken on the third rising edge of clk after ready. The synchroniser clears as soon as ready falls, because clk is stopped during a calibration and a stale high would let accesses through on the old bias.
 
@@ -184,14 +186,14 @@ make top        # builds the sequencer and the layouts, then runs the whole macr
 
 | folder | contents |
 |---|---|
-| cells/ | one block a file: the leaf cells, the array's pieces (core, column, columns) and array, pwell, lmon_core, bbdrv and the macro sram_abb |
+| cells/ | one block a file: the leaf cells, the array's pieces (core, column, columns) and array, pwell, lmon_core, bbdrv, the bias loop abb (monitor, sequencer and driver) and the macro sram_abb |
 | layout/ | the Magic scripts of the three drawn blocks (lmon_core, array, bbdrv) and their pieces, and the array's floorplan |
 | rtl/ | cal_seq.sv, the calibration sequencer |
 | model/ | the real-number model of the monitor, its fit, its command bench and the Monte Carlo sweep |
 | flow/ | run.tcl, which takes cal_seq through the stock OpenROAD flow and times it, with its SDC and configuration |
 | benches/ | ngspice decks, the sequencer's testbenches and its d_cosim wrapper, the seq_power bench with its netlist converter, two generated includes and the crossings configuration |
 | gen/ | generators of benches/vgrep.inc (`make vgrep`), benches/top_stim.inc (`make stim`), the layout pictures (`make png`) and the datasheet plots (`make plots`) |
-| meas/ | Tcl measurements outside ngspice: the whole-macro figures and the vgrep fit |
+| meas/ | Tcl measurements outside ngspice: the whole-macro and start-up figures, the post-script runner and the vgrep fit |
 | tests/ | tcltest suites; tests/cases/ holds inputs written for them, tests/faults/ the planted faults |
 | signoff/ | the four configurations, the locked limits and the open items |
 | doc/ | the datasheet with its plots, the design review, the design failures met so far, the crossings, the sweep and the layout pictures |

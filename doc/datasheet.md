@@ -36,7 +36,7 @@ The replica is 64 nfet_01v8 devices with the pull-down's width and length in the
 | vssrep | reference in | 0 V | replica source return |
 | clk_cal | in | 10 MHz | sequencer clock, kept running through retention |
 | rst_n | in | asynchronous, active low | sequencer reset; the code is ZBB |
-| wake | in | rising edge | starts a calibration; a wake during a calibration restarts it |
+| wake | in | rising edge | starts a calibration, the first at least 40 us after vdd, vdda, vneg, vbbref and iref are within range; a wake during a calibration restarts it |
 | ready | out | | low from wake until the p-well has settled at the new code (within 1.08 mV of it after an RBB-to-FBB step at fs, 85 C, 1.62 V, top with the leaky die first, extracted) |
 | bin[1:0] | out | | 00 nominal (ZBB), 01 slow (FBB), 10 leaky (RBB), 11 invalid pair (ZBB) |
 | clk | in | 100 MHz | access clock, run by the system only after ready |
@@ -55,6 +55,13 @@ A wake may come while an access is in flight. ready falls with wake and clears o
 | junction temperature | -40 to 85 C |
 | vneg | -0.5 V from a chip pin |
 | process | SKY130 (sky130A), tt, ss, ff, sf and fs |
+| first wake after power-up | at least 40 us after vdd, vdda, vneg, vbbref and iref are within range |
+
+The least time to the first wake comes from the mirror gates. A fast supply ramp couples the long-channel PMOS mirror gates (iref, about 2 pF, and the replica's gate rep) up with vdd, and they come down only on the 100 nA reference and the iref/3 pre-bias. After a 0.5 us ramp of every supply and reference, iref, the OTA bias and the p-well are within 5 mV of their operating points about 11 us later (the p-well, coupled up to +0.51 V at tt and +0.63 V at ss during the ramp, holds no data yet), and rep is within 1 mV after 27.5 us at tt, 27 C, 1.8 V and 31.6 us at ss, -40 C, 1.62 V (startup bench, extracted monitor and driver). A wake 40 us after the ramp bins right and leaves the p-well within 2 mV of its level at ready at both points. An earlier wake can give a wrong bin and a wrong bias while ready still rises on time: 1 us after the ramp a typical die is binned leaky (10) at both points and the p-well is 365 mV (tt) and 513 mV (ss) from the RBB level at ready. Until rep has settled the replica mirror starts its window far from its pre-bias, so the thresholds move, and a typical die far from them can still bin right (it did 5 to 30 us after the ramp) while a die near I_LO would not.
+
+![Start-up at tt and ss](startup.png)
+
+The start-up plot shows both points of the startup bench (`make startup-plot`, extracted monitor and driver, 2026-12-24): the supply ramp, the mirror gates and the OTA bias coming down to their operating points, the p-well, and the wake at 40 us.
 
 ## Calibration sequence
 
@@ -106,6 +113,8 @@ Every figure below comes from the sign-off run of 2026-12-23 (`.ci/run` on a cle
 | p-well at ready, whole macro, RBB to FBB | within 5 mV | 1.08 mV (1.71 mV at the first wake) | extracted | top at fs, 85 C, 1.62 V with the leaky die first |
 | p-well excursion under the checkerboard at 100 MHz | within 25 mV (budget) | -60.1 to +39.8 mV at RBB, -50.5 to +25.7 mV at FBB (fs, 85 C, 1.62 V, leaky die first); -83.0 to +58.2 mV worst over seven points (tt, -40 C, 1.98 V) | extracted | top, signoff sim at fs and seven runs of an unfinished .ci/run |
 | data held across both steps | held | held at all 20 points | extracted driver, schematic load | bbd_ac |
+| first wake 40 us after a 0.5 us ramp of every supply and reference | bin matches, p-well within 25 mV at ready | tt: 100.3 nA gives 00, 1.75 mV; ss, -40 C, 1.62 V: 21.8 nA gives 01, 1.96 mV | extracted monitor and driver, schematic p-well load | startup, signoff sim at tt and ss, 2026-12-24 |
+| first wake 1 us after the ramp (a known miss, printed) | the same | tt: 109.5 nA gives 10, 365 mV; ss: 37.9 nA gives 10, 513 mV | extracted monitor and driver, schematic p-well load | startup, signoff sim at tt and ss, 2026-12-24 |
 | read SNM, mean less 3 sigma, under the corner's bias | at least 120 mV | 230.4 mV worst (sf, 85 C, 1.62 V, ZBB) | schematic bitcell | signoff sim snm, 30 samples at each of the 20 points |
 | retention current, bias held, array supply excluded | at most 20 uA | 7.84 uA for the transistor-level cells, 7.91 uA with the sequencer | extracted, and synthesised kit cells | top at tt, seq_power |
 | average supply current from wake to ready | at most 60 uA | 9.17 uA for the transistor-level cells, 13.99 uA with the sequencer | extracted, and synthesised kit cells | top at tt, seq_power |

@@ -243,3 +243,18 @@ With the monitor in bbd_ac, one SR latch sat half-way and the booster's idle nod
 
 ## Whole-macro runs past their time-out on a slower machine
 On the present machine a .ci/run on a clean clone ran seven whole-macro runs side by side with an array_rw run, and each took 25.5 to 38.6 minutes, against 11.8 to 16.3 in the earlier sign-off run. The Newton work is the same (45,380 iterations and 9,270 time points at tt against 45,275 and 9,228), so the machine is slower, not the circuit. One run (ss, -40 C, 1.98 V) ended without a result after about 40 minutes, with no error in its log and no out-of-memory kill, which matches the bench's 40-minute time-out and would fail the main row. The time-out is now 90 minutes. The run was stopped unfinished when the session ended, so the total sign-off time was not measured.
+
+## First wake soon after power-up binned wrongly
+No bench started from a supply ramp: top sets its integrators by .ic and every other bench starts from an operating point. After a 0.5 us ramp of every supply and reference with no initial condition, a wake 1 us later gave a typical die bin 10 at tt, 27 C, 1.8 V (109.5 nA) and at ss, -40 C, 1.62 V (37.9 nA), with the p-well 365 and 513 mV from the RBB level at ready, and ready rose after 6.63 us as usual. The long-channel mirror gates follow vdd up through their gate capacitance and come down only on the 100 nA reference and the iref/3 pre-bias: iref, the OTA bias and the p-well are within 5 mV of their operating points about 10 to 11 us after the ramp, and the replica's gate rep within 1 mV after 27.5 us at tt and 31.6 us at ss. The startup bench (extracted monitor and driver, signoff sim, 2026-12-24) was run with the wake at seven times after the ramp. The trip currents in the table are those that the window's ramps imply (the replica current at which the compared ramps would meet at the strobe, the replica ramp taken as proportional to its current); they are not thr's trips, but their change shows how far the thresholds move.
+
+| wake after the ramp | tt: bin, lo and hi trips from the ramps | ss, -40 C, 1.62 V: bin, lo and hi trips from the ramps |
+|---|---|---|
+| 1 us | 10 (wrong), 14.4 and 33.4 nA | 10 (wrong), ramps below 6 mV |
+| 5 us | 00, 81.4 and 439 nA | 01, 468 and 846 nA |
+| 10 us | 00, 104 and 607 nA | 01, 635 and 1805 nA |
+| 20 us | 00, 44.6 and 280 nA | 01, 243 and 912 nA |
+| 30 us | 00, 41.9 and 265 nA | 01, 29.5 and 203 nA |
+| 40 us | 00, 41.9 and 265 nA | 01, 29.2 and 201 nA |
+| 80 us | 00, 42.0 and 264 nA | 01, 29.2 and 201 nA |
+
+From 5 us on the typical die bins right only because it lies far from thresholds that have moved, by more than a factor of 20 at ss 10 us after the ramp. At 30 us the ss thresholds are still 1.0 % off their settled values, and at 40 us both points are within 0.3 %. No circuit change was made: the datasheet and the README state 40 us from the supplies and references being within range to the first wake, startup_first_wake holds that wake at tt and ss, and the wake at 1 us stays printed by the stretch row startup_early_wake and listed in signoff/pending. A restoring path for the mirror gates at power-up, or a least interval enforced by cal_seq, would remove the restriction.
