@@ -446,3 +446,9 @@ when the round was held, "after" figures from the runs named.
      - medium
      - The datasheet states 40 us to the first wake.
      - startup at tt and ss; the 1 us wake is printed failing.
+   * - R5.32, documents
+     - The phase margin and current rows still gave the run before the slew booster (71.7 deg,
+       7.84 and 9.17 uA).
+     - low
+     - Both tables give the sign-off run of 2026-12-24.
+     - .ci/run, 2026-12-24: 64.6 deg, 8.64 and 9.96 uA.

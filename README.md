@@ -22,25 +22,25 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices, and 
 
 ## Results
 
-The table holds the specification's rows as the whole sign-off run measured them (`.ci/run` on a clean clone of the landed change, 2026-12-23, all four configurations, each ending `SIGNOFF PASS`). That run predates the fifth review's repairs (the driver's slew booster, the access control's plain ce flop, snm at 20 points), and no whole sign-off run has finished since, so rows that those repairs touch are stale unless they name another run. In seven whole-macro runs of an unfinished .ci/run after the repairs (tt at five points, ss at -40 C, 1.62 V and 85 C, 1.62 V) main_ok was 1 everywhere, the p-well was 1.64 to 2.61 mV from its level at ready, and at tt, 27 C, 1.8 V i_ret_ua was 8.64 uA and i_cal_ua 9.96 uA; bbd_ac's phase margin over the 20 points ran 64.6 to 83.2 deg in design runs (signoff sim). The source column says what was simulated. "extracted" rows ran lmon_core, the array and the body-bias driver as their extracted layouts (capacitance only), with the array's p-well resistance and junction, the sequencer's kit buffers and bridges and the top-level wire estimates as schematic. The thr figures at the nominal tt point (1.80 V, 27 C) come from the model bench, which runs thr there in the same sign-off run. doc/datasheet.md gives the same results with the run behind each.
+The table holds the specification's rows as the whole sign-off run measured them (`.ci/run` on a clean clone of this change with an empty HOME, 2026-12-24, all four configurations, each ending `SIGNOFF PASS`). The source column says what was simulated. "extracted" rows ran lmon_core, the array and the body-bias driver as their extracted layouts (capacitance only), with the array's p-well resistance and junction, the sequencer's kit buffers and bridges and the top-level wire estimates as schematic. The thr figures at the nominal tt point (1.80 V, 27 C) come from the model bench, which runs thr there in the same sign-off run. The two current rows count vdd in retention and vdd with vdda from wake to ready; the current that returns through vneg (the driver's OTA and ladder) is not counted apart. doc/datasheet.md gives the same results with the run behind each.
 
 | row | figure | limit | worst in the sign-off run | at tt, 1.80 V, 27 C | source |
 |---|---|---|---|---|---|
-| main_typical, main, main_memory_corners | top.main_ok | 1 | 1 at all 15 points (tt, ss, ff at the four ends; sf; fs) | 1 | extracted (monitor, array, driver) |
-| wake_to_ready | top.t_ready_us | at most 12 us | 6.692 us (ss, -40 C, 1.98 V) | 6.69 us | extracted (monitor, array, driver) |
-| wake_to_ready_stretch | top.t_ready_us | at most 7 us (stretch) | 6.692 us, met | | extracted (monitor, array, driver) |
-| bin_matches_replica | top.bin_ok | 1 | 1 at all 15 points | 1: bins 00 and 10 for 100.3 nA and 3.03 uA | extracted (monitor, array, driver) |
-| words_read_back | top.words_ok | at least 32 | 32 at all 15 points | 32 | extracted (monitor, array, driver) |
+| main_typical, main, main_memory_corners | top.main_ok | 1 | 1 at all 15 points (tt; tt, ss and ff at the four ends; sf; fs) | 1 | extracted (monitor, array, driver) |
+| wake_to_ready | top.t_ready_us | at most 12 us | 6.696 us (ff, -40 C, 1.98 V) | 6.694 us | extracted (monitor, array, driver) |
+| wake_to_ready_stretch | top.t_ready_us | at most 7 us (stretch) | 6.696 us, met | | extracted (monitor, array, driver) |
+| bin_matches_replica | top.bin_ok | 1 | 1 at all 12 points | 1: bins 00 and 10 for 100.3 nA and 3.03 uA | extracted (monitor, array, driver) |
+| words_read_back | top.words_ok | at least 32 | 32 at all 12 points | 32 | extracted (monitor, array, driver) |
 | threshold_low_error | thr.lo_err_pct | at most 30 % | 8.72 % (ss, 85 C, 1.98 V) | 3.98 % | extracted monitor |
 | threshold_high_error | thr.hi_err_pct | at most 30 % | 4.33 % (ff, -40 C, 1.62 V) | 2.69 % | extracted monitor |
 | threshold_low_error_mismatch | thr.lo_err_pct | every one of 30 samples at most 30 % | 9.57 % (sample 27) | | extracted monitor |
 | threshold_high_error_mismatch | thr.hi_err_pct | every one of 30 samples at most 30 % | 5.43 % (sample 16) | | extracted monitor |
 | threshold_low_error (signoff/lmon_core.toml) | thr.lo_err_pct | at most 30 % | 7.19 % (ff); 4.60 % at tt, 2.46 % at ss | | extracted, lmon_core alone |
-| bias_driver_phase_margin | bbd_ac.pm_deg | at least 60 deg | 71.7 deg (fs, 85 C, 1.62 V) | 77.9 deg | extracted driver |
-| bias_driver_phase_margin (signoff/bbdrv.toml) | bbd_ac.pm_deg | at least 60 deg | 73.5 deg (ff); 77.9 deg at tt, 92.1 deg at ss | | extracted driver alone |
-| read_snm | snm.rsnm_mv | mean less 3 sigma at least 120 mV at each of the 20 points | 230.4 mV (sf, 85 C, 1.62 V, ZBB, 30 samples; signoff sim snm at the 20 points, not the sign-off run) | 292.2 mV (tt, 85 C, 1.62 V) | schematic bitcell |
-| retention_periphery_current | top.i_ret_ua | at most 20 uA | 7.84 uA | 7.84 uA | extracted (monitor, array, driver) |
-| calibration_supply_current | top.i_cal_ua | at most 60 uA | 9.17 uA | 9.17 uA | extracted (monitor, array, driver) |
+| bias_driver_phase_margin | bbd_ac.pm_deg | at least 60 deg | 64.6 deg (ff, 85 C, 1.62 V, ZBB); 64.8 deg at fs, 85 C, 1.62 V | 70.3 deg (FBB), from bias_driver_phase_margin_typical | extracted driver |
+| bias_driver_phase_margin (signoff/bbdrv.toml) | bbd_ac.pm_deg | at least 60 deg | 65.3 deg (ff); 70.3 deg at tt, 80.0 deg at ss | | extracted driver alone |
+| read_snm | snm.rsnm_mv | mean less 3 sigma at least 120 mV at each of the 20 points | 230.4 mV (sf, 85 C, 1.62 V, ZBB, 30 samples) | 292.2 mV (tt, 85 C, 1.62 V) | schematic bitcell |
+| retention_periphery_current | top.i_ret_ua | at most 20 uA | 8.64 uA from vdd | 8.64 uA | extracted (monitor, array, driver) |
+| calibration_supply_current | top.i_cal_ua | at most 60 uA | 9.96 uA from vdd and vdda | 9.96 uA | extracted (monitor, array, driver) |
 | model_trip_agreement | model.trip_err_pct | at most 10 % | 2.72 % (ff); 1.72 % at tt, 0.55 % at ss | 1.72 % | model against extracted monitor |
 | sequencer_bench | seq_tb.failures | 0 | 0 of 88,946 checks | | RTL and model, Icarus |
 | sequencer_reset | seq_reset.unknown_outputs | 0 | 0 | | RTL, Icarus |
@@ -50,15 +50,15 @@ The table holds the specification's rows as the whole sign-off run measured them
 | flow_derate | flow.derate_pct | at least 5 % | 5 % | | routed cal_seq |
 | array_words_read_back (signoff/array.toml) | array_rw.words_ok | at least 48 (the project's own) | 48 at tt, ss and ff | 48 | extracted array alone |
 
-Seven rows, a stretch row and two goals of the project's own sit beside them in signoff/sram_abb.toml. startup_first_wake ramps every supply and reference from 0 V in 0.5 us with no initial condition and wakes the bias loop (monitor, sequencer and driver, as the macro wires them, into the array's p-well) 40 us after the ramp, at tt and at ss, -40 C, 1.62 V, and asks for the right bin and a p-well within 25 mV of its level at ready (startup, signoff sim 2026-12-24: 100.3 nA gives 00 with the well 1.75 mV off, and 21.8 nA gives 01 with 1.96 mV). The stretch row startup_early_wake wakes 1 us after the ramp instead and is printed, not gated: it gives bin 10 at both points, so it stays as a known miss in signoff/pending. bias_step_apply_error holds bbd_ac's p-well within 5 mV of its level at the end of the apply step at all 20 points, and main_sourcing_step runs the whole macro at fs, 85 C, 1.62 V with the leaky die first (first_die = 1), so that its second wake steps the p-well from RBB to FBB, and asks for main_ok 1 there. bias_step_holds_data checks that the checkerboard cells of the first and last rows keep their data across the FBB-to-RBB and RBB-to-FBB steps in bbd_ac (1 at all 20 points), and bias_driver_phase_margin_typical holds the phase margin at the nominal point (77.9 deg). sequencer_retention_current and sequencer_calibration_current hold the sequencer's own current, synthesised onto sky130_fd_sc_hd and simulated at transistor level by seq_power at tt: 0.074 uA in retention and 4.82 uA from wake to ready. The goals add them to the specification's two current rows: 7.91 uA in retention against 20 uA, and 13.99 uA in calibration against 60 uA.
+Seven rows, a stretch row and two goals of the project's own sit beside them in signoff/sram_abb.toml. startup_first_wake ramps every supply and reference from 0 V in 0.5 us with no initial condition and wakes the bias loop (monitor, sequencer and driver, as the macro wires them, into the array's p-well) 40 us after the ramp, at tt and at ss, -40 C, 1.62 V, and asks for the right bin and a p-well within 25 mV of its level at ready (startup in the sign-off run: 100.3 nA gives 00 with the well 1.75 mV off, and 21.8 nA gives 01 with 1.96 mV). The stretch row startup_early_wake wakes 1 us after the ramp instead and is printed, not gated: it gives bin 10 at both points, so it stays as a known miss in signoff/pending. bias_step_apply_error holds bbd_ac's p-well within 5 mV of its level at the end of the apply step at all 20 points (3.10 mV worst, ss, 85 C, 1.62 V), and main_sourcing_step runs the whole macro at fs, 85 C, 1.62 V with the leaky die first (first_die = 1), so that its second wake steps the p-well from RBB to FBB, and asks for main_ok 1 there (1, with the p-well 1.14 mV from its level when that wake's ready rose). bias_step_holds_data checks that the checkerboard cells of the first and last rows keep their data across the FBB-to-RBB and RBB-to-FBB steps in bbd_ac (1 at all 20 points), and bias_driver_phase_margin_typical holds the phase margin at the nominal point (70.3 deg). sequencer_retention_current and sequencer_calibration_current hold the sequencer's own current, synthesised onto sky130_fd_sc_hd and simulated at transistor level by seq_power at tt: 0.074 uA in retention and 4.82 uA from wake to ready. The goals add them to the specification's two current rows: 8.71 uA in retention against 20 uA, and 14.78 uA in calibration against 60 uA.
 
 The sequencer runs in d_cosim in the whole macro and draws no supply current there, so i_ret_ua and i_cal_ua cover the transistor-level cells only (every analog block, the array with its periphery and the kit buffers around the sequencer), and only the goals' sums include the logic. seq_power leaves out the clock tree and the port buffers that the flow adds (three clkbuf_16 in the routed block).
 
-The body-bias driver's OTA is biased through the monitor's x20 mirror from the 100 nA reference, at 2.01 to 2.33 uA over the 20 points, and its tap error is at most 2.7 mV. Its second stage sources only 3 uA of class-A current, so a slew booster beside it carries the large steps. The booster is a second, small input pair whose two sides each sink 0.5 uA before their diodes see current, so at balance it carries nothing and the follower's phase margin is the Miller OTA's. Beyond about 30 mV of error one side pulls the first stage's output down and pushes up to about 30 uA into the p-well, or pushes that output up for the sinking step, in about the ratio of the Miller capacitor to the well, so that the Miller loop stays in control and nothing winds up. It adds about 0.8 uA of quiescent current (iq_ua 5.66 uA at fs, 85 C, 1.62 V against 4.88 before). bbd_ac runs a calibration before each step as cal_seq does, with the whole monitor in the deck, so that the code changes when APPLY resets the integrators, as in the macro. On the extracted driver at fs, 85 C, 1.62 V both steps settle within 5 mV in 0.58 (RBB to FBB) and 0.88 us (FBB to RBB), inside the 1.1 us of the apply step, and end it within 1.45 mV of their final level (3.10 mV at ss, 85 C, 1.62 V and 0.32 mV at ff, -40 C, 1.98 V). The well still passes its final level by 10.3 mV after the FBB-to-RBB step at fs, 85 C, 1.62 V (5.4 and 7.2 mV at the other two points), because the input pair's common source moves with the well and kicks the high-impedance ladder tap. That remaining overshoot is listed in signoff/pending. The whole macro at fs, 85 C, 1.62 V with the leaky die first (top, first_die = 1, extracted blocks) now steps the p-well from RBB to FBB with data held and is 1.08 mV from its level at ready, where the class-A driver overshot to +295 mV and was 43.3 mV off, and main_ok is 1. Under the checkerboard at 100 MHz the p-well still moves by -60.1 to +39.8 mV from its level in the same run, against a budget of 25 mV. Most of it is a dip of about 5 ns at each write, when the bitlines swing, which no loop at about 1 MHz can follow and only capacitance on the well can hold. Schematic trials with 4 to 7 pF from the well to vss cost too much phase margin, or, with a larger Miller capacitor, the RBB-to-FBB step's time, so the excursion is listed in signoff/pending.
+The body-bias driver's OTA is biased through the monitor's x20 mirror from the 100 nA reference, at 2.01 to 2.33 uA over the 20 points, and its tap error is at most 2.7 mV. Its second stage sources only 3 uA of class-A current, so a slew booster beside it carries the large steps. The booster is a second, small input pair whose two sides each sink 0.5 uA before their diodes see current, so at balance it carries nothing and the follower's phase margin is the Miller OTA's. Beyond about 30 mV of error one side pulls the first stage's output down and pushes up to about 30 uA into the p-well, or pushes that output up for the sinking step, in about the ratio of the Miller capacitor to the well, so that the Miller loop stays in control and nothing winds up. It adds about 0.8 uA of quiescent current (iq_ua 5.66 uA at fs, 85 C, 1.62 V against 4.88 before). bbd_ac runs a calibration before each step as cal_seq does, with the whole monitor in the deck, so that the code changes when APPLY resets the integrators, as in the macro. On the extracted driver at fs, 85 C, 1.62 V both steps settle within 5 mV in 0.58 (RBB to FBB) and 0.88 us (FBB to RBB), inside the 1.1 us of the apply step, and end it within 1.45 mV of their final level (3.10 mV at ss, 85 C, 1.62 V and 0.31 mV at ff, -40 C, 1.98 V). The well still passes its final level by 10.3 mV after the FBB-to-RBB step at fs, 85 C, 1.62 V (5.4 and 7.0 mV at the other two points, and 33.4 mV after the RBB-to-FBB step at fs, -40 C, 1.62 V, the worst of the 20), because the input pair's common source moves with the well and kicks the high-impedance ladder tap. That remaining overshoot is listed in signoff/pending. The whole macro at fs, 85 C, 1.62 V with the leaky die first (top, first_die = 1, extracted blocks) now steps the p-well from RBB to FBB with data held and is 1.14 mV from its level at ready, where the class-A driver overshot to +295 mV and was 43.3 mV off, and main_ok is 1. Under the checkerboard at 100 MHz the p-well still moves by -59.5 to +39.8 mV from its level in the same run, and by -88.4 to +61.9 mV at ff, -40 C, 1.98 V, the worst of the 16 whole-macro runs, against a budget of 25 mV. Most of it is a dip of about 5 ns at each write, when the bitlines swing, which no loop at about 1 MHz can follow and only capacitance on the well can hold. Schematic trials with 4 to 7 pF from the well to vss cost too much phase margin, or, with a larger Miller capacitor, the RBB-to-FBB step's time, so the excursion is listed in signoff/pending.
 
 The real-number model (model/lmon_model.sv) is fitted at each corner to block simulations of the replica, the mirror and the extracted monitor, and its trip currents are compared with thr's on the extracted lmon_core in the same bench. Its sweep (`make sweep`, doc/sweep.md) binned 1 of 10,000 spread dies away from the bin of their true replica current, and places 4,000 more dies within 30 % of the thresholds to give the misbin share against the distance from each.
 
-Seven budgets of the architecture and of CI are missed, although every row that they serve holds. Each is printed from signoff/pending with its figure, and doc/failures.md records the attempts: the replica mirror's settling (5.7 % against 2 %), the comparator's kickback, the wordline 2.87 ns after clk at ss, -40 C, 1.62 V against 1.5 ns (every word still reads back at 100 MHz there), the overshoot of the driver's steps, the p-well's excursion under accesses, the whole-macro run's CPU time, and the sign-off's total time. The model's trips lie within 2 % of the transistors' at four of the sweep's five conditions and 4.26 % at the fifth, which is listed too.
+Seven budgets of the architecture and of CI are missed, although every row that they serve holds. Each is printed from signoff/pending with its figure, and doc/failures.md records the attempts: the replica mirror's settling (5.7 % against 2 %), the comparator's kickback, the wordline 2.88 ns after clk at ss, -40 C, 1.62 V against 1.5 ns (every word still reads back at 100 MHz there), the overshoot of the driver's steps, the p-well's excursion under accesses, the whole-macro run's CPU time, and the sign-off's total time. The model's trips lie within 2 % of the transistors' at four of the sweep's five conditions and 4.26 % at the fifth, which is listed too.
 
 ## Layout
 
@@ -158,20 +158,20 @@ Wakes are counted rather than toggled, so that two wake edges within one cycle o
 
 ## Run times
 
-A whole-macro run (top) carries the extracted monitor, array and driver (about 13,250 wiring capacitors besides the devices) through 15 us: reset, a wake of the corner's typical die, 34 access cycles, 0.5 us of retention, a wake of the die on the far side of the first bin and 18 more access cycles. The array starts in the inverse checkerboard by .ic, so each of the 16 checkerboard writes flips a held bit. At tt, 27 C, 1.8 V one run took 9,228 time points and 45,275 Newton iterations. In the sign-off run the 15 runs took 11.8 to 16.3 CPU minutes each (ff, -40 C, 1.98 V the slowest), against the 12 minute budget, which is missed at 12 of them.
+A whole-macro run (top) carries the extracted monitor, array and driver (about 13,250 wiring capacitors besides the devices) through 15 us: reset, a wake of the corner's typical die, 34 access cycles, 0.5 us of retention, a wake of the die on the far side of the first bin and 18 more access cycles. The array starts in the inverse checkerboard by .ic, so each of the 16 checkerboard writes flips a held bit. At tt, 27 C, 1.8 V one run took 9,270 time points and 45,380 Newton iterations. In the sign-off run of 2026-12-24 the 16 runs took 13.8 to 21.2 CPU minutes each (ss, -40 C, 1.98 V the slowest), against the 12 minute budget, which is missed at all 16.
 
 | part of the sign-off run | CPU minutes |
 |---|---|
-| top, 15 runs | 201.6 |
-| array_rw in signoff/array.toml, 3 runs | 35.5 |
-| thr, bbd_ac, snm, model, seq_tb, seq_reset, flow, seq_power, the planted faults, the layouts, DRC, LVS, extraction, tcltest and builds | 98.4 |
-| all of .ci/run | 335.5 |
+| top, 16 runs | 282.8 |
+| array_rw in signoff/array.toml, 3 runs | 44.7 |
+| thr, bbd_ac, snm, startup, model, seq_tb, seq_reset, flow, seq_power, the planted faults, the layouts, DRC, LVS, extraction, tcltest and builds | 58.4 |
+| all of .ci/run | 385.9 |
 
-The top figure is the sum of ngspice's elapsed times in the 15 run logs, each run on one thread, and array_rw's the sum of its three run times; the third line is the rest of the total. The whole .ci/run took 335.5 CPU minutes (20,041 s user and 91 s system time of every child, /usr/bin/time -v) and 57.7 minutes on 8 cores, against the 300 CPU minutes and 45 minutes of the budget, which are both missed and recorded in doc/failures.md and signoff/pending. A CI machine with two cores would need about three hours.
+The top figure is the sum of ngspice's elapsed times in the 16 run logs, each run on one thread, and array_rw's is the time of the array configuration's spec check, whose three runs ran one after another on one core; the third line is the rest of the total (startup's four runs took 2.1 of it). The whole .ci/run took 385.9 CPU minutes (22,925 s user and 228 s system time of every child, GNU time -v) and 60.7 minutes on 8 cores, on a clean clone with an empty HOME. That misses the budget of 300 CPU minutes and 45 minutes (360 CPU minutes once the monitor's repairs are in), and both are recorded in signoff/pending. A CI machine with two cores would need more than three hours.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine image and not part of this repository. There are four configurations. signoff/lmon_core.toml, signoff/array.toml and signoff/bbdrv.toml judge the three drawn blocks alone: DRC with the kit's KLayout deck and Magic's full rules, LVS and extraction of every piece, one row on the block at tt, ss and ff (the IREF/3 threshold with the locked signoff/lmon_core.limits.toml, the array's words read back, the driver's phase margin), and each block's planted faults. signoff/sram_abb.toml runs every bench of the macro at the specification's corners on the extracted blocks and holds each figure to the locked limits in signoff/sram_abb.limits.toml, with the project's own rows, goals and planted faults. Only a last line of `SIGNOFF PASS` means signed off, and all four configurations ended that way in the sign-off run of 2026-12-23. signoff/pending lists what is still missed (budgets that no row of the specification holds), and CI prints it.
+The project needs the `signoff` command, which is installed on the machine image and not part of this repository. There are four configurations. signoff/lmon_core.toml, signoff/array.toml and signoff/bbdrv.toml judge the three drawn blocks alone: DRC with the kit's KLayout deck and Magic's full rules, LVS and extraction of every piece, one row on the block at tt, ss and ff (the IREF/3 threshold with the locked signoff/lmon_core.limits.toml, the array's words read back, the driver's phase margin), and each block's planted faults. signoff/sram_abb.toml runs every bench of the macro at the specification's corners on the extracted blocks and holds each figure to the locked limits in signoff/sram_abb.limits.toml, with the project's own rows, goals and planted faults. Only a last line of `SIGNOFF PASS` means signed off, and all four configurations ended that way in the sign-off run of 2026-12-24. signoff/pending lists what is still missed (budgets that no row of the specification holds), and CI prints it.
 
 ## Set-up and use
 

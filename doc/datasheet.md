@@ -37,7 +37,7 @@ The replica is 64 nfet_01v8 devices with the pull-down's width and length in the
 | clk_cal | in | 10 MHz | sequencer clock, kept running through retention |
 | rst_n | in | asynchronous, active low | sequencer reset; the code is ZBB |
 | wake | in | rising edge | starts a calibration, the first at least 40 us after vdd, vdda, vneg, vbbref and iref are within range; a wake during a calibration restarts it |
-| ready | out | | low from wake until the p-well has settled at the new code (within 1.08 mV of it after an RBB-to-FBB step at fs, 85 C, 1.62 V, top with the leaky die first, extracted) |
+| ready | out | | low from wake until the p-well has settled at the new code (within 1.14 mV of it after an RBB-to-FBB step at fs, 85 C, 1.62 V, top with the leaky die first, extracted) |
 | bin[1:0] | out | | 00 nominal (ZBB), 01 slow (FBB), 10 leaky (RBB), 11 invalid pair (ZBB) |
 | clk | in | 100 MHz | access clock, run by the system only after ready |
 | ce, we, a[3:0], d[15:0] | in | | captured at the rising edge of clk |
@@ -92,32 +92,32 @@ The wake plot is the first wake of a whole-macro run at tt, 27 C, 1.8 V (`make p
 
 ## Results
 
-Every figure below comes from the sign-off run of 2026-12-23 (`.ci/run` on a clean clone, `signoff run` on all four configurations, each ending SIGNOFF PASS) unless its row names another run. The source column says what was simulated. "Extracted" means that lmon_core, the array and the body-bias driver ran as their extracted layouts (capacitance only), with the array's p-well resistance and junction, the sequencer's kit buffers and bridges and the top-level wire estimates as schematic. "Schematic" rows hold no drawn block. "Model" figures come from the real-number model in Icarus, fitted to block simulations made at the same corner.
+Every figure below comes from the sign-off run of 2026-12-24 (`.ci/run` on a clean clone with an empty HOME, `signoff run` on all four configurations, each ending SIGNOFF PASS) unless its row names another run. The source column says what was simulated. "Extracted" means that lmon_core, the array and the body-bias driver ran as their extracted layouts (capacitance only), with the array's p-well resistance and junction, the sequencer's kit buffers and bridges and the top-level wire estimates as schematic. "Schematic" rows hold no drawn block. "Model" figures come from the real-number model in Icarus, fitted to block simulations made at the same corner.
 
 | figure | limit | result | source | run |
 |---|---|---|---|---|
-| wake to ready, 10 MHz clk_cal | at most 12 us (stretch 7 us) | 6.692 us worst (ss, -40 C, 1.98 V), 6.69 us at tt | extracted | top, 15 points |
-| bin against the replica current measured in the same run | matches | matches at all 15 points; at tt 100.3 nA gives 00 (ZBB) and 3.03 uA gives 10 (RBB) | extracted | top |
-| checkerboard words read back at 100 MHz | 32 | 32 at all 15 points | extracted | top |
-| whole macro wakes, bins, biases, writes and reads | 1 | 1 at tt, at the four ends of tt, ss and ff, and at sf and fs | extracted | top |
-| words read back by the array alone, three p-well levels | 48 | 48 at tt, ss and ff; wordline 1.24, 2.87 and 1.62 ns after clk, access 2.90, 6.74 and 3.84 ns | extracted array | signoff/array.toml, array_rw |
+| wake to ready, 10 MHz clk_cal | at most 12 us (stretch 7 us) | 6.696 us worst (ff, -40 C, 1.98 V), 6.694 us at tt | extracted | top, 12 points |
+| bin against the replica current measured in the same run | matches | matches in all 16 whole-macro runs; at tt 100.3 nA gives 00 (ZBB) and 3.03 uA gives 10 (RBB) | extracted | top |
+| checkerboard words read back at 100 MHz | 32 | 32 in all 16 whole-macro runs | extracted | top |
+| whole macro wakes, bins, biases, writes and reads | 1 | 1 at tt, at the four ends of tt, ss and ff, at sf and fs, and at fs with the leaky die first | extracted | top |
+| words read back by the array alone, three p-well levels | 48 | 48 at tt, ss and ff; wordline 1.61, 2.88 and 1.23 ns after clk, access 3.81, 6.64 and 2.91 ns | extracted array | signoff/array.toml, array_rw |
 | I_LO trip error, untrimmed | at most 30 % | 8.72 % worst (ss, 85 C, 1.98 V), 3.98 % at tt, 27 C, 1.8 V | extracted | thr at 12 points, model bench at tt |
 | I_HI trip error, untrimmed | at most 30 % | 4.33 % worst (ff, -40 C, 1.62 V), 2.69 % at tt, 27 C, 1.8 V | extracted | thr at 12 points, model bench at tt |
 | I_LO and I_HI trip error under mismatch | at most 30 % | 9.57 % and 5.43 % worst of 30 fixed-seed samples at tt | extracted | thr, 30 samples |
 | I_LO trip error, monitor alone | at most 30 % | 4.60 % at tt, 2.46 % at ss, 7.19 % at ff | extracted | signoff/lmon_core.toml, thr |
-| follower phase margin into the p-well | at least 60 deg | 71.7 deg worst (fs, 85 C, 1.62 V), 77.9 deg at tt | extracted driver | bbd_ac, 20 points and tt |
-| follower phase margin, driver alone | at least 60 deg | 77.9 deg at tt, 92.1 deg at ss, 73.5 deg at ff | extracted driver | signoff/bbdrv.toml, bbd_ac |
-| p-well step, FBB to RBB and RBB to FBB, within 5 mV | within the 1.1 us apply step (budget) | 0.88 us down and 0.58 us up at fs, 85 C, 1.62 V; 0.92 and 0.92 us at ss, 85 C, 1.62 V; 0.52 and 0.69 us at ff, -40 C, 1.98 V | extracted driver | bbd_ac with the booster, three points |
-| p-well error at the end of the apply step | at most 5 mV (budget) | 1.45 mV (fs, 85 C, 1.62 V), 3.10 mV (ss, 85 C, 1.62 V), 0.32 mV (ff, -40 C, 1.98 V) | extracted driver | bbd_ac, three points |
-| p-well overshoot beyond its final level | at most 5 mV (budget) | 10.3 mV (fs, 85 C, 1.62 V, FBB to RBB), 5.4 mV (ss, 85 C, 1.62 V), 7.2 mV (ff, -40 C, 1.98 V) | extracted driver | bbd_ac, three points |
-| p-well at ready, whole macro, RBB to FBB | within 5 mV | 1.08 mV (1.71 mV at the first wake) | extracted | top at fs, 85 C, 1.62 V with the leaky die first |
-| p-well excursion under the checkerboard at 100 MHz | within 25 mV (budget) | -60.1 to +39.8 mV at RBB, -50.5 to +25.7 mV at FBB (fs, 85 C, 1.62 V, leaky die first); -83.0 to +58.2 mV worst over seven points (tt, -40 C, 1.98 V) | extracted | top, signoff sim at fs and seven runs of an unfinished .ci/run |
+| follower phase margin into the p-well | at least 60 deg | 64.6 deg worst (ff, 85 C, 1.62 V, ZBB), 64.8 deg at fs, 85 C, 1.62 V, 70.3 deg at tt (FBB) | extracted driver | bbd_ac, 20 points and tt, loop broken at the driver's output by double injection into bbd_ac's array load |
+| follower phase margin, driver alone | at least 60 deg | 70.3 deg at tt, 80.0 deg at ss, 65.3 deg at ff | extracted driver | signoff/bbdrv.toml, bbd_ac |
+| p-well step, FBB to RBB and RBB to FBB, within 5 mV | within the 1.1 us apply step (budget) | 0.88 us down and 0.58 us up at fs, 85 C, 1.62 V; 0.92 and 0.92 us at ss, 85 C, 1.62 V; 0.52 and 0.69 us at ff, -40 C, 1.98 V | extracted driver | bbd_ac, three of the 20 points |
+| p-well error at the end of the apply step | at most 5 mV (budget) | 1.45 mV (fs, 85 C, 1.62 V), 3.10 mV (ss, 85 C, 1.62 V, the worst of the 20), 0.31 mV (ff, -40 C, 1.98 V) | extracted driver | bbd_ac, 20 points |
+| p-well overshoot beyond its final level | at most 5 mV (budget) | 10.3 mV (fs, 85 C, 1.62 V, FBB to RBB), 5.4 mV (ss, 85 C, 1.62 V), 7.0 mV (ff, -40 C, 1.98 V); 33.4 mV worst (fs, -40 C, 1.62 V, RBB to FBB) | extracted driver | bbd_ac, 20 points |
+| p-well at ready, whole macro, RBB to FBB | within 5 mV | 1.14 mV (1.71 mV at the first wake) | extracted | top at fs, 85 C, 1.62 V with the leaky die first |
+| p-well excursion under the checkerboard at 100 MHz | within 25 mV (budget) | -59.5 to +39.8 mV at RBB, -50.6 to +25.6 mV at FBB (fs, 85 C, 1.62 V, leaky die first); -88.4 to +61.9 mV worst over the 16 runs (ff, -40 C, 1.98 V, RBB) | extracted | top, 16 runs |
 | data held across both steps | held | held at all 20 points | extracted driver, schematic load | bbd_ac |
-| first wake 40 us after a 0.5 us ramp of every supply and reference | bin matches, p-well within 25 mV at ready | tt: 100.3 nA gives 00, 1.75 mV; ss, -40 C, 1.62 V: 21.8 nA gives 01, 1.96 mV | extracted monitor and driver, schematic p-well load | startup, signoff sim at tt and ss, 2026-12-24 |
-| first wake 1 us after the ramp (a known miss, printed) | the same | tt: 109.5 nA gives 10, 365 mV; ss: 37.9 nA gives 10, 513 mV | extracted monitor and driver, schematic p-well load | startup, signoff sim at tt and ss, 2026-12-24 |
-| read SNM, mean less 3 sigma, under the corner's bias | at least 120 mV | 230.4 mV worst (sf, 85 C, 1.62 V, ZBB) | schematic bitcell | signoff sim snm, 30 samples at each of the 20 points |
-| retention current, bias held, array supply excluded | at most 20 uA | 7.84 uA for the transistor-level cells, 7.91 uA with the sequencer | extracted, and synthesised kit cells | top at tt, seq_power |
-| average supply current from wake to ready | at most 60 uA | 9.17 uA for the transistor-level cells, 13.99 uA with the sequencer | extracted, and synthesised kit cells | top at tt, seq_power |
+| first wake 40 us after a 0.5 us ramp of every supply and reference | bin matches, p-well within 25 mV at ready | tt: 100.3 nA gives 00, 1.75 mV; ss, -40 C, 1.62 V: 21.8 nA gives 01, 1.96 mV | extracted monitor and driver, schematic p-well load | startup, tt and ss |
+| first wake 1 us after the ramp (a known miss, printed) | the same | tt: 109.5 nA gives 10, 365 mV; ss: 37.9 nA gives 10, 513 mV | extracted monitor and driver, schematic p-well load | startup, tt and ss |
+| read SNM, mean less 3 sigma, under the corner's bias | at least 120 mV | 230.4 mV worst (sf, 85 C, 1.62 V, ZBB) | schematic bitcell | snm, 30 samples at each of the 20 points |
+| retention current from vdd, bias held, array supply excluded | at most 20 uA | 8.64 uA for the transistor-level cells, 8.71 uA with the sequencer | extracted, and synthesised kit cells | top at tt, seq_power |
+| average supply current from vdd and vdda, wake to ready | at most 60 uA | 9.96 uA for the transistor-level cells, 14.78 uA with the sequencer | extracted, and synthesised kit cells | top at tt, seq_power |
 | sequencer alone, retention and calibration | at most 20 and 60 uA | 0.074 uA and 4.82 uA | synthesised kit cells at transistor level | seq_power at tt |
 | model against transistor trip currents | at most 10 % | 1.72 % at tt, 0.55 % at ss, 2.72 % at ff | model against extracted | model bench |
 | share of spread dies binned away from their true bin | | 1 of 10,000 (0.01 %) | model | make sweep (doc/sweep.md), 2026-12-23 |
@@ -128,13 +128,13 @@ Every figure below comes from the sign-off run of 2026-12-23 (`.ci/run` on a cle
 
 The model and transistor trip currents of the model bench are 32.56 and 32.01 nA (lo) and 292.3 and 291.9 nA (hi) at tt, 32.79 and 32.87 nA, 292.9 and 291.3 nA at ss, and 32.19 and 31.34 nA, 291.3 and 292.6 nA at ff. Both thresholds trip below their design currents: the comparators decide a few millivolts before their compared ramps cross, which the model carries as offsets measured in the load of the core.
 
-The sequencer runs in ngspice's d_cosim in the whole-macro run and draws no supply current there, so top's two current figures cover the transistor-level cells only (every analog block, the array with its periphery and the kit buffers around the sequencer). seq_power synthesises the sequencer onto sky130_fd_sc_hd and simulates that netlist at transistor level through one calibration and 0.5 us of retention, and the sums above add its figures to top's. It leaves out the clock tree and port buffers that the flow adds (three clkbuf_16 in the routed block).
+The sequencer runs in ngspice's d_cosim in the whole-macro run and draws no supply current there, so top's two current figures cover the transistor-level cells only (every analog block, the array with its periphery and the kit buffers around the sequencer). They count vdd in retention and vdd with vdda from wake to ready; the current that returns through vneg, the driver's OTA and ladder, is not counted apart. seq_power synthesises the sequencer onto sky130_fd_sc_hd and simulates that netlist at transistor level through one calibration and 0.5 us of retention, and the sums above add its figures to top's. It leaves out the clock tree and port buffers that the flow adds (three clkbuf_16 in the routed block).
 
-Some budgets of the design are missed, although every row that they serve holds: the comparator's kickback, the replica mirror's settling (5.7 % at tt against 2 %), the wordline's delay on the extracted array (2.87 ns after clk at ss, -40 C, 1.62 V against 1.5 ns), the overshoot of the driver's steps and the p-well's excursion under accesses. signoff/pending lists each with its figure, and doc/failures.md gives the attempts made.
+Some budgets of the design are missed, although every row that they serve holds: the comparator's kickback, the replica mirror's settling (5.7 % at tt against 2 %), the wordline's delay on the extracted array (2.88 ns after clk at ss, -40 C, 1.62 V against 1.5 ns), the overshoot of the driver's steps and the p-well's excursion under accesses. signoff/pending lists each with its figure, and doc/failures.md gives the attempts made.
 
 ### Read SNM at each point
 
-snm takes the replica's current at each point and sample with the replica on its mirror diode at the typical die's gate voltage, as in the monitor. Each bias whose range the current lies in, or lies within 30 % of, is judged, and the lower margin is kept. The table gives the bias that set each sample's margin, from `signoff sim signoff/sram_abb.toml snm` at each corner with 30 fixed-seed samples at each temperature and supply end (schematic bitcell, wordline and both bitlines on the supply).
+snm takes the replica's current at each point and sample with the replica on its mirror diode at the typical die's gate voltage, as in the monitor. Each bias whose range the current lies in, or lies within 30 % of, is judged, and the lower margin is kept. The table gives the bias that set each sample's margin, from the read_snm row of the sign-off run of 2026-12-24, 30 fixed-seed samples at each temperature and supply end of each corner (schematic bitcell, wordline and both bitlines on the supply).
 
 | corner | temperature | supply | replica current | bias judged | read SNM, mean less 3 sigma |
 |---|---|---|---|---|---|
